@@ -1,0 +1,39 @@
+ZINSD assert level under mismatch, up-ramp 0 to 40 mVppd at 16 mV/us
+* ------------------------------------------------------------------------------
+* assert_mc.sp   assert level of one mismatch sample
+* ------------------------------------------------------------------------------
+
+* supply and reference
+Vsup   SUP  0    {vdd}
+Rsup   SUP  VDD  0.5
+Cdec   VDD  0    10p
+Vss    VSS  0    0
+Iref   IREF 0    10u
+Rref   IREF 0    10meg
+Cref   IREF 0    0.2p
+
+* envelope: 300 ns at zero, then 16 mV/us up to 40 mVppd
+Venv   ENV  0    pwl(0 0 300n 0 2800n 40m)
+
+* 1 GHz differential sine from two 50 Ohm sources
+Bsp    SP   0    v = 0.6 + v(ENV)/4*sin(2*pi*1e9*time)
+Bsn    SN   0    v = 0.6 - v(ENV)/4*sin(2*pi*1e9*time)
+Rsp    SP   INP  50
+Rsn    SN   INN  50
+
+* device under test
+.include $ROOT/cells/zinsd.spice
+XDUT   VDD VSS INP INN IREF SD zinsd
+Cload  SD   0    50f
+
+.control
+save v(sd) v(env)
+op
+tran 50p 2800n 0 50p
+set wr_singlescale
+set wr_vecnames
+let sd = v(sd)
+let env = v(env)
+wrdata assert_mc.txt sd env
+.endc
+.end

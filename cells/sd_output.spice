@@ -1,0 +1,88 @@
+* ------------------------------------------------------------------------------
+* sd_output.spice   second stage, single-ended conversion and SD drivers
+* ------------------------------------------------------------------------------
+.subckt sd_output VDD VSS OP ON NB SD SDB
+
+* ------------------------------------------------------------------------------
+* second gain stage
+* ------------------------------------------------------------------------------
+
+* tail, 12 uA
+XMT1    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT2    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT3    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT4    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT5    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT6    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT7    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT8    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT9    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT10   tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT11   tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT12   tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+
+* pair
+XM2P    loadp OP tail VSS          sg13_lv_nmos  w=4u l=0.5u            ; weak inversion, light load on OP
+XM2N    loadn ON tail VSS          sg13_lv_nmos  w=4u l=0.5u            ; matches XM2P
+
+* loads, loop gain 0.5
+XMLP1   loadp loadp VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
+XMLP2   loadp loadp VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
+XMLN1   loadn loadn VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
+XMLN2   loadn loadn VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
+XMKP    loadp loadn VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; one cross unit against two diodes
+XMKN    loadn loadp VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; one cross unit against two diodes
+
+* ------------------------------------------------------------------------------
+* single-ended conversion
+* ------------------------------------------------------------------------------
+
+* The two halves see the same drain voltages when the inputs balance, so the
+* conversion adds no systematic offset.
+XMCP1   mirror loadp VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; load unit, 6 uA for a fast single node
+XMCP2   mirror loadp VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; load unit, 6 uA for a fast single node
+XMCP3   mirror loadp VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; load unit, 6 uA for a fast single node
+XMCN1   single loadn VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; matches XMCP
+XMCN2   single loadn VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; matches XMCP
+XMCN3   single loadn VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; matches XMCP
+XMND1   mirror mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; mirror unit, 2 uA
+XMND2   mirror mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; mirror unit, 2 uA
+XMND3   mirror mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; mirror unit, 2 uA
+XMNS1   single mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; matches XMND
+XMNS2   single mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; matches XMND
+XMNS3   single mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; matches XMND
+
+* ------------------------------------------------------------------------------
+* replica gain stage
+* ------------------------------------------------------------------------------
+
+* XMG is two mirror units and its load two load units, so the currents balance
+* where single equals mirror. One load gate on each stage output keeps the load
+* current steady while the input moves.
+XMLA    gain loadp VDD VDD         sg13_lv_pmos  w=1u l=0.3u            ; load unit
+XMLB    gain loadn VDD VDD         sg13_lv_pmos  w=1u l=0.3u            ; load unit
+XMG1    gain single VSS VSS        sg13_lv_nmos  w=1u l=0.5u            ; mirror unit
+XMG2    gain single VSS VSS        sg13_lv_nmos  w=1u l=0.5u            ; mirror unit
+
+* The diode pair holds gain below about two VGS so it falls back quickly, and
+* leaks too little near the trip point to move it.
+XMZ1    gain gain clamp VSS        sg13_lv_nmos  w=0.5u l=0.5u          ; small, a few uA at the clamp level
+XMZ2    clamp clamp VSS VSS        sg13_lv_nmos  w=0.5u l=0.5u          ; matches XMZ1
+
+* ------------------------------------------------------------------------------
+* drivers
+* ------------------------------------------------------------------------------
+
+* The first inverter has a mirror-unit nMOS and a weak pMOS, so it switches
+* near the mirror voltage and the replica stage trips with matched drains.
+XMI1N   buf1 gain VSS VSS          sg13_lv_nmos  w=1u l=0.5u            ; mirror unit
+XMI1P   buf1 gain VDD VDD          sg13_lv_pmos  w=0.15u l=1u           ; weak, pulls the threshold down
+XMI2N   buf2 buf1 VSS VSS          sg13_lv_nmos  w=0.5u l=0.13u         ; small load on buf1
+XMI2P   buf2 buf1 VDD VDD          sg13_lv_pmos  w=1u l=0.13u           ; twice the nMOS for equal edges
+XMI3N   buf3 buf2 VSS VSS          sg13_lv_nmos  w=1u l=0.13u           ; taper of two
+XMI3P   buf3 buf2 VDD VDD          sg13_lv_pmos  w=2u l=0.13u           ; twice the nMOS for equal edges
+XMI4N   SD buf3 VSS VSS            sg13_lv_nmos  w=2u l=0.13u           ; 50 fF pin load well under 1 ns
+XMI4P   SD buf3 VDD VDD            sg13_lv_pmos  w=4u l=0.13u           ; twice the nMOS for equal edges
+XMI5N   SDB buf2 VSS VSS           sg13_lv_nmos  w=0.5u l=0.13u         ; a few fF of steering gates
+XMI5P   SDB buf2 VDD VDD           sg13_lv_pmos  w=1u l=0.13u           ; twice the nMOS for equal edges
+.ends

@@ -1,0 +1,401 @@
+# ------------------------------------------------------------------------------
+# measure.py   transient bench measurements and post command
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from zinsd import waveform
+
+
+LOW_FRACTION     = 0.3       # SD edge hysteresis, fractions of vdd
+HIGH_FRACTION    = 0.7
+BURST_FLOOR      = 0.01      # burst detection level, fraction of the env span
+IDD_WINDOW       = 100e-9
+RIPPLE_SKIP      = 100e-9
+REFERENCE_MVPPD  = 20.0
+MINIMUM_MVPPD    = 0.5
+RAMP_TOP_MVPPD   = 40.0
+SETTLE_TOLERANCE = 0.02
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def crossings(time, signal, level, direction):
+    """Times at which signal passes level, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    above = signal >= level
+    if direction == "rising":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif direction == "falling":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    elif direction == "both":
+        index = np.flatnonzero(above[:-1] != above[1:])
+    else:
+        raise ValueError(f"unknown direction '{direction}'")
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def digital_edges(time, signal, vdd):
+    """Rising and falling edge times of a full swing through 0.3 and 0.7 vdd."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    low, high = LOW_FRACTION * vdd, HIGH_FRACTION * vdd
+
+    # known states only, the band between the levels keeps the last one
+    state = np.full(len(signal), -1)
+    state[signal <= low] = 0
+    state[signal >= high] = 1
+    known = np.flatnonzero(state >= 0)
+    change = known[np.flatnonzero(state[known][1:] != state[known][:-1]) + 1]
+    rising = change[state[change] == 1]
+    falling = change[state[change] == 0]
+
+    def cross(index, level):
+        fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+        return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+    return cross(rising, high), cross(falling, low)
+
+
+def window_mean(time, signal, start, stop):
+    """Trapezoidal mean of signal over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not stop > start:
+        raise MeasureError(f"empty averaging window {start:.4g} s to {stop:.4g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"averaging window {start:.4g} s to {stop:.4g} s lies outside "
+                           f"the record ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside],
+                             [value_at(time, signal, stop)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
+def value_at(time, signal, when):
+    """Signal at one time, interpolated."""
+    time = np.asarray(time, dtype=float)
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the record "
+                           f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, np.asarray(signal, dtype=float)))
+
+
+def first_between(times, start, stop=math.inf):
+    chosen = times[(times >= start) & (times <= stop)]
+    return float(chosen[0]) if len(chosen) else None
+
+
+def bursts(time, env):
+    """Start and end of every envelope burst, at half of its own height."""
+    time = np.asarray(time, dtype=float)
+    env = np.asarray(env, dtype=float)
+    floor = float(env.min())
+    span = float(env.max()) - floor
+    if span <= 0:
+        raise MeasureError("env is flat, no burst found")
+    level = floor + BURST_FLOOR * span
+    if env[0] >= level:
+        raise MeasureError("env is already up at the start of the record")
+    if env[-1] >= level:
+        raise MeasureError("env is still up at the end of the record")
+
+    found = []
+    ups = crossings(time, env, level, "rising")
+    downs = crossings(time, env, level, "falling")
+    for up, down in zip(ups, downs):
+        inside = np.flatnonzero((time >= up) & (time <= down))
+        peak = int(inside[np.argmax(env[inside])])
+        half = floor + 0.5 * (float(env[peak]) - floor)
+        start = crossings(time, env, half, "rising")
+        end = crossings(time, env, half, "falling")
+        start = start[start <= time[peak]]
+        end = end[end >= time[peak]]
+        if not (len(start) and len(end)):
+            raise MeasureError(f"burst near {up:.4g} s has no clean half-height edges")
+        found.append((float(start[-1]), float(end[0])))
+    return found
+
+
+def decibels(mvppd):
+    return 20.0 * math.log10(mvppd / REFERENCE_MVPPD)
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+# Each returns its figures in print order and a list of notes.
+
+def burst(time, sd, env, vdd):
+    figures, notes = {}, []
+    rises = crossings(time, sd, 0.5 * vdd, "rising")
+    falls = crossings(time, sd, 0.5 * vdd, "falling")
+
+    # assert and deassert levels
+    if len(rises):
+        assert_time = float(rises[0])
+        figures["assert_mvppd"] = 1e3 * value_at(time, env, assert_time)
+        deassert_time = first_between(falls, assert_time)
+        if deassert_time is not None:
+            figures["deassert_mvppd"] = 1e3 * value_at(time, env, deassert_time)
+        else:
+            notes.append("SD never falls after it asserts, no deassert level")
+    else:
+        notes.append("SD never rises, no assert level")
+
+    # hysteresis
+    if "deassert_mvppd" in figures:
+        if figures["assert_mvppd"] <= 0 or figures["deassert_mvppd"] <= 0:
+            raise MeasureError("env is not positive at an SD crossing")
+        figures["hysteresis_db"] = 20.0 * math.log10(figures["assert_mvppd"]
+                                                     / figures["deassert_mvppd"])
+    else:
+        notes.append("no hysteresis without both levels")
+
+    rising, falling = digital_edges(time, sd, vdd)
+    figures["edges"] = len(rising) + len(falling)
+    return figures, notes
+
+
+def burst_timing(time, sd, env, idd, vdd, window=IDD_WINDOW):
+    found = bursts(time, env)
+    if len(found) != 2:
+        raise MeasureError(f"env holds {len(found)} bursts, expected 2")
+    (first_start, first_end), (second_start, second_end) = found
+    middle = 0.5 * vdd
+    rises = crossings(time, sd, middle, "rising")
+    falls = crossings(time, sd, middle, "falling")
+
+    # SD edges against the burst edges
+    if value_at(time, sd, first_start) >= middle:
+        raise MeasureError("SD is already high when the first burst starts")
+    assert_time = first_between(rises, first_start, first_end)
+    if assert_time is None:
+        raise MeasureError("SD does not rise during the first burst")
+    if value_at(time, sd, first_end) < middle:
+        raise MeasureError("SD is low again when the first burst ends")
+    deassert_time = first_between(falls, first_end, second_start)
+    if deassert_time is None:
+        raise MeasureError("SD does not fall between the bursts")
+    if value_at(time, sd, second_end) < middle:
+        raise MeasureError("SD is low when the second burst ends")
+    large_time = first_between(falls, second_end)
+    if large_time is None:
+        raise MeasureError("SD does not fall after the second burst")
+
+    # supply current, idle and asserted
+    idle = window_mean(time, idd, first_start - window, first_start)
+    on = window_mean(time, idd, first_end - window, first_end)
+
+    return {
+        "assert_ns":         1e9 * (assert_time - first_start),
+        "deassert_ns":       1e9 * (deassert_time - first_end),
+        "deassert_large_ns": 1e9 * (large_time - second_end),
+        "idd_ua":            1e6 * max(idle, on),
+        "idd_idle_ua":       1e6 * idle,
+        "idd_on_ua":         1e6 * on,
+    }, []
+
+
+def ripple(time, sd, vddpin, vdd, skip=RIPPLE_SKIP):
+    time = np.asarray(time, dtype=float)
+    vddpin = np.asarray(vddpin, dtype=float)
+    rising, _ = digital_edges(time, sd, vdd)
+
+    begin = time[0] + skip
+    if begin >= time[-1]:
+        raise MeasureError(f"record ends before {1e9 * skip:.0f} ns, no ripple window")
+    values = np.append(vddpin[time > begin], value_at(time, vddpin, begin))
+    return {
+        "asserts":     len(rising),
+        "ripple_mvpp": 1e3 * float(values.max() - values.min()),
+    }, []
+
+
+def assert_mc(time, sd, env, vdd, settle=0.0, top_mvppd=RAMP_TOP_MVPPD):
+    time = np.asarray(time, dtype=float)
+    sd = np.asarray(sd, dtype=float)
+    env = np.asarray(env, dtype=float)
+    later = np.flatnonzero(time >= settle)
+    if not len(later):
+        raise MeasureError(f"settle time {settle:.4g} s lies beyond the record")
+    begin = int(later[0])
+    notes = []
+
+    # stuck high
+    if sd[begin] > 0.5 * vdd:
+        notes.append("stuck high at the ramp start")
+        level = max(1e3 * float(env[begin]), MINIMUM_MVPPD)
+        return {"assert_db": decibels(level), "stuck_high": 1, "deaf": 0}, notes
+
+    # deaf
+    rise = first_between(crossings(time, sd, 0.5 * vdd, "rising"), time[begin])
+    if rise is None:
+        reached = 1e3 * float(env[begin:].max())
+        if reached < (1 - SETTLE_TOLERANCE) * top_mvppd:
+            raise MeasureError(f"SD never rises and the ramp stops at {reached:.3g} mVppd, "
+                               f"short of {top_mvppd:.3g} mVppd")
+        notes.append("deaf")
+        return {"assert_db": decibels(top_mvppd), "stuck_high": 0, "deaf": 1}, notes
+
+    level = 1e3 * value_at(time, env, rise)
+    if level < MINIMUM_MVPPD:
+        notes.append(f"assert level {level:.3g} mVppd raised to {MINIMUM_MVPPD} mVppd")
+        level = MINIMUM_MVPPD
+    return {"assert_db": decibels(level), "stuck_high": 0, "deaf": 0}, notes
+
+
+def settled_after(time, excess):
+    """Time at which excess last turns from positive to not positive."""
+    bad = np.flatnonzero(excess > 0)
+    if not len(bad):
+        return -math.inf
+    last = int(bad[-1])
+    if last == len(excess) - 1:
+        return math.inf
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def power_up(time, vddpin, thp, thn, sd, vdd):
+    time = np.asarray(time, dtype=float)
+    vddpin = np.asarray(vddpin, dtype=float)
+    sd = np.asarray(sd, dtype=float)
+    threshold = np.abs(np.asarray(thp, dtype=float) - np.asarray(thn, dtype=float))
+
+    # supply at 90 %
+    if vddpin[-1] <= 0:
+        raise MeasureError("vddpin does not end positive")
+    target = 0.9 * vddpin[-1]
+    if vddpin[0] >= target:
+        supply_time = float(time[0])
+    else:
+        supply_time = float(crossings(time, vddpin, target, "rising")[0])
+
+    # threshold within 2 % and SD low for good
+    final = threshold[-1]
+    if final <= 0:
+        raise MeasureError("thp equals thn at the end of the record")
+    threshold_time = settled_after(time, np.abs(threshold - final) - SETTLE_TOLERANCE * final)
+    sd_time = settled_after(time, sd - 0.5 * vdd)
+    if sd_time == math.inf:
+        raise MeasureError("SD is still high at the end of the record")
+
+    return {"start_us": 1e6 * max(0.0, max(threshold_time, sd_time) - supply_time)}, []
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+COLUMNS = {
+    "burst":        ("sd", "env"),
+    "burst_timing": ("sd", "env", "idd"),
+    "ripple":       ("sd", "vddpin"),
+    "assert_mc":    ("sd", "env"),
+    "power_up":     ("vddpin", "thp", "thn", "sd"),
+}
+
+FUNCTIONS = {
+    "burst":        burst,
+    "burst_timing": burst_timing,
+    "ripple":       ripple,
+    "assert_mc":    assert_mc,
+    "power_up":     power_up,
+}
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    if not math.isfinite(value):
+        raise MeasureError(f"figure {name} is not finite")
+    return f"{name} = {value:.6g}"
+
+
+def parse_arguments(argv):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--file", help="wrdata table (default $SIGNOFF_DIR/<bench>.txt)")
+    common.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
+    parser = argparse.ArgumentParser(prog="python3 -m zinsd.measure")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    for bench in COLUMNS:
+        sub = benches.add_parser(bench, parents=[common])
+        if bench == "assert_mc":
+            sub.add_argument("--settle-ns", type=float, default=0.0,
+                             help="end of the settle window in ns")
+    return parser.parse_args(argv)
+
+
+def resolve(arguments):
+    path = arguments.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set and no --file given")
+        path = os.path.join(folder, f"{arguments.bench}.txt")
+
+    vdd = arguments.vdd
+    if vdd is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        if not text:
+            raise MeasureError("SIGNOFF_VDD is not set and no --vdd given")
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_VDD '{text}' is not a number") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"supply {vdd} V is not a positive number")
+    return path, vdd
+
+
+def run(arguments):
+    path, vdd = resolve(arguments)
+    table = waveform.read(path)
+    missing = [name for name in COLUMNS[arguments.bench] if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {' '.join(missing)} "
+                           f"(columns: {' '.join(table.names)})")
+
+    signals = [table[name] for name in COLUMNS[arguments.bench]]
+    options = {}
+    if arguments.bench == "assert_mc":
+        options["settle"] = 1e-9 * arguments.settle_ns
+    figures, notes = FUNCTIONS[arguments.bench](table.time, *signals, vdd, **options)
+
+    lines = [format_figure(name, value) for name, value in figures.items()]
+    for note in notes:
+        if "=" in note:
+            raise MeasureError(f"note would read as a figure: {note}")
+        lines.append(f"note: {note}")
+    return lines
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        lines = run(arguments)
+    except (MeasureError, waveform.WaveformError) as error:
+        print(f"zinsd.measure {arguments.bench}: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
