@@ -26,9 +26,14 @@ Rsn    SN   INN  50
 XDUT   VDD VSS INP INN IREF SD zinsd
 Cload  SD   0    50f
 
+* SD after the settling time, for the early stop
+Bwatch WATCH 0    v = time > 300n ? v(SD) : 0
+
 .control
-save v(sd) v(env)
+save v(sd) v(env) v(watch)
 op
+let stop_level = 0.8*v(sup)
+stop when v(watch) > $&stop_level
 tran 50p 2800n 0 50p
 set wr_singlescale
 set wr_vecnames

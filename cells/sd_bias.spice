@@ -55,55 +55,19 @@ XRFB  NTX NT VSS VSS sg13_lv_nmos w=8u l=1u               ; bottom unit, 5 uA in
 
 * tail TSA
 XSAT  TSA NC TSAX VSS sg13_lv_nmos w=18u l=0.35u ng=10    ; 18u keeps the drain near 18 fF
-XSAB0 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; bottom unit
-XSAB1 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB2 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB3 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB4 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB5 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB6 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB7 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB8 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
-XSAB9 TSAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSAB0
+XSAB  TSAX NT VSS VSS sg13_lv_nmos w=80u l=1u ng=10     ; ten bottom units as fingers, 50 uA
 
 * tail TSB
 XSBT  TSB NC TSBX VSS sg13_lv_nmos w=18u l=0.35u ng=10    ; as XSAT
-XSBB0 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; bottom unit
-XSBB1 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB2 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB3 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB4 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB5 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB6 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB7 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB8 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
-XSBB9 TSBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XSBB0
+XSBB  TSBX NT VSS VSS sg13_lv_nmos w=80u l=1u ng=10     ; ten bottom units as fingers, 50 uA
 
 * tail TRA
 XRAT  TRA NC TRAX VSS sg13_lv_nmos w=18u l=0.35u ng=10    ; as XSAT
-XRAB0 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; bottom unit
-XRAB1 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB2 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB3 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB4 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB5 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB6 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB7 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB8 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
-XRAB9 TRAX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRAB0
+XRAB  TRAX NT VSS VSS sg13_lv_nmos w=80u l=1u ng=10     ; ten bottom units as fingers, 50 uA
 
 * tail TRB
 XRBT  TRB NC TRBX VSS sg13_lv_nmos w=18u l=0.35u ng=10    ; as XSAT
-XRBB0 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; bottom unit
-XRBB1 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB2 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB3 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB4 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB5 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB6 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB7 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB8 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
-XRBB9 TRBX NT VSS VSS sg13_lv_nmos w=8u l=1u              ; as XRBB0
+XRBB  TRBX NT VSS VSS sg13_lv_nmos w=80u l=1u ng=10     ; ten bottom units as fingers, 50 uA
 
 * ------------------------------------------------------------------------------
 * VCM

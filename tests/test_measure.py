@@ -214,16 +214,26 @@ def test_burst_timing(idle, on):
     assert figures["idd_ua"] == pytest.approx(1e6 * max(idle, on), rel=1e-9)
 
 
-def test_burst_timing_failures():
+def test_burst_timing_missing_edges():
     idd = np.full_like(TIMING_TIME, 1e-4)
-    with pytest.raises(measure.MeasureError, match="does not rise"):
-        measure.burst_timing(TIMING_TIME, np.zeros_like(TIMING_TIME), TIMING_ENV, idd, VDD)
+    figures, notes = measure.burst_timing(TIMING_TIME, np.zeros_like(TIMING_TIME),
+                                          TIMING_ENV, idd, VDD)
+    assert "assert_ns" not in figures and "deassert_ns" not in figures
+    assert any("does not rise" in note for note in notes)
+    assert figures["idd_ua"] == pytest.approx(100.0)
+
+    stuck = pulses(TIMING_TIME, [225.5e-9, 570.5e-9, 810.5e-9])
+    figures, notes = measure.burst_timing(TIMING_TIME, stuck, TIMING_ENV, idd, VDD)
+    assert "deassert_large_ns" not in figures
+    assert "assert_ns" in figures
+    assert any("after the second burst" in note for note in notes)
+
+
+def test_burst_timing_needs_two_bursts():
+    idd = np.full_like(TIMING_TIME, 1e-4)
     one_burst = np.where(TIMING_TIME < 700e-9, TIMING_ENV, 0.0)
     with pytest.raises(measure.MeasureError, match="1 bursts"):
         measure.burst_timing(TIMING_TIME, TIMING_SD, one_burst, idd, VDD)
-    stuck = pulses(TIMING_TIME, [225.5e-9, 570.5e-9, 810.5e-9])
-    with pytest.raises(measure.MeasureError, match="after the second burst"):
-        measure.burst_timing(TIMING_TIME, stuck, TIMING_ENV, idd, VDD)
 
 
 # ------------------------------------------------------------------------------

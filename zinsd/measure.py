@@ -180,36 +180,43 @@ def burst_timing(time, sd, env, idd, vdd, window=IDD_WINDOW):
     middle = 0.5 * vdd
     rises = crossings(time, sd, middle, "rising")
     falls = crossings(time, sd, middle, "falling")
+    figures, notes = {}, []
 
     # SD edges against the burst edges
     if value_at(time, sd, first_start) >= middle:
-        raise MeasureError("SD is already high when the first burst starts")
-    assert_time = first_between(rises, first_start, first_end)
-    if assert_time is None:
-        raise MeasureError("SD does not rise during the first burst")
+        notes.append("SD is already high when the first burst starts, no assert time")
+    else:
+        assert_time = first_between(rises, first_start, first_end)
+        if assert_time is None:
+            notes.append("SD does not rise during the first burst, no assert time")
+        else:
+            figures["assert_ns"] = 1e9 * (assert_time - first_start)
+
     if value_at(time, sd, first_end) < middle:
-        raise MeasureError("SD is low again when the first burst ends")
-    deassert_time = first_between(falls, first_end, second_start)
-    if deassert_time is None:
-        raise MeasureError("SD does not fall between the bursts")
+        notes.append("SD is low when the first burst ends, no deassert time")
+    else:
+        deassert_time = first_between(falls, first_end, second_start)
+        if deassert_time is None:
+            notes.append("SD does not fall between the bursts, no deassert time")
+        else:
+            figures["deassert_ns"] = 1e9 * (deassert_time - first_end)
+
     if value_at(time, sd, second_end) < middle:
-        raise MeasureError("SD is low when the second burst ends")
-    large_time = first_between(falls, second_end)
-    if large_time is None:
-        raise MeasureError("SD does not fall after the second burst")
+        notes.append("SD is low when the second burst ends, no large-burst deassert time")
+    else:
+        large_time = first_between(falls, second_end)
+        if large_time is None:
+            notes.append("SD does not fall after the second burst, no large-burst deassert time")
+        else:
+            figures["deassert_large_ns"] = 1e9 * (large_time - second_end)
 
     # supply current, idle and asserted
     idle = window_mean(time, idd, first_start - window, first_start)
     on = window_mean(time, idd, first_end - window, first_end)
-
-    return {
-        "assert_ns":         1e9 * (assert_time - first_start),
-        "deassert_ns":       1e9 * (deassert_time - first_end),
-        "deassert_large_ns": 1e9 * (large_time - second_end),
-        "idd_ua":            1e6 * max(idle, on),
-        "idd_idle_ua":       1e6 * idle,
-        "idd_on_ua":         1e6 * on,
-    }, []
+    figures["idd_ua"] = 1e6 * max(idle, on)
+    figures["idd_idle_ua"] = 1e6 * idle
+    figures["idd_on_ua"] = 1e6 * on
+    return figures, notes
 
 
 def ripple(time, sd, vddpin, vdd, skip=RIPPLE_SKIP):
