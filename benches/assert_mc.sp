@@ -30,8 +30,10 @@ Cload  SD   0    50f
 Bwatch WATCH 0    v = time > 300n ? v(SD) : 0
 
 .control
+* Newton and gmin stepping lose their way in the SD hysteresis loop at
+* ss_cold, so the operating point comes from a 20 us pseudo-transient from zero.
+optran 0 0 0 10n 20u 0
 save v(sd) v(env) v(watch)
-op
 let stop_level = 0.8*v(sup)
 stop when v(watch) > $&stop_level
 tran 50p 2800n 0 50p

@@ -27,8 +27,10 @@ XDUT   VDD VSS INP INN IREF SD zinsd
 Cload  SD   0    50f
 
 .control
+* Newton and gmin stepping lose their way in the SD hysteresis loop at
+* ss_cold, so the operating point comes from a 20 us pseudo-transient from zero.
+optran 0 0 0 10n 20u 0
 save v(sd) v(env)
-op
 tran 50p 4400n 0 50p
 set wr_singlescale
 set wr_vecnames

@@ -99,7 +99,7 @@ let vin_tri = v(yr1) - v(ys1)
 let high  = v(sd1) gt v(half)
 let count = length(high)
 let edges = mean(abs(high[1,count-1] - high[0,count-2]))*(count - 1)
-if edges ne 2
+if abs(edges - 2) gt 0.5
   echo "Error: SD made $&edges edges on the triangle, not 2"
 end
 meas tran t_up   when v(sd1)=v(half) rise=1
@@ -159,6 +159,14 @@ save v(ys2) v(yr2) v(sd2) v(half)
 tran 10p 550n 0 10p
 let vin_step = v(yr2) - v(ys2) - $trip_text
 let half     = v(half)[0]
+
+* two edges each way
+let high_step  = v(sd2) gt v(half)
+let count_step = length(high_step)
+let edges_step = mean(abs(high_step[1,count_step-1] - high_step[0,count_step-2]))*(count_step - 1)
+if abs(edges_step - 4) gt 0.5
+  echo "Error: SD made $&edges_step edges on the steps, not 4"
+end
 
 * delay from the input crossing its trip point to SD at half supply
 meas tran in_up     when vin_step=0 rise=1

@@ -20,6 +20,9 @@ XDUT   VDD VSS INP INN IREF SD zinsd
 Cload  SD   0    50f
 
 .control
+* Newton and gmin stepping lose their way in the SD hysteresis loop at
+* ss_cold, so the operating point comes from a 20 us pseudo-transient from zero.
+optran 0 0 0 10n 20u 0
 op
 let s_mv = 1e3*(v(xdut.ys) - v(xdut.yr))
 noise v(xdut.ys, xdut.yr) vin dec 20 100k 10g

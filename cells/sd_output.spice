@@ -8,28 +8,15 @@
 * ------------------------------------------------------------------------------
 
 * tail, 12 uA
-XMT1    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT2    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT3    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT4    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT5    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT6    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT7    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT8    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT9    tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT10   tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT11   tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
-XMT12   tail NB VSS VSS            sg13_lv_nmos  w=2u l=1u              ; bias unit, 1 uA
+XMT    tail NB VSS VSS            sg13_lv_nmos  w=24u l=1u ng=12        ; 12 NB units as fingers, 12 uA
 
 * pair
 XM2P    loadp OP tail VSS          sg13_lv_nmos  w=4u l=0.5u            ; weak inversion, light load on OP
 XM2N    loadn ON tail VSS          sg13_lv_nmos  w=4u l=0.5u            ; matches XM2P
 
 * loads, loop gain 0.5
-XMLP1   loadp loadp VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
-XMLP2   loadp loadp VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
-XMLN1   loadn loadn VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
-XMLN2   loadn loadn VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; load unit, 2 uA
+XMLP   loadp loadp VDD VDD        sg13_lv_pmos  w=2u l=0.3u ng=2        ; two load units, 2 uA each
+XMLN   loadn loadn VDD VDD        sg13_lv_pmos  w=2u l=0.3u ng=2        ; two load units, 2 uA each
 XMKP    loadp loadn VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; one cross unit against two diodes
 XMKN    loadn loadp VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; one cross unit against two diodes
 
@@ -39,18 +26,10 @@ XMKN    loadn loadp VDD VDD        sg13_lv_pmos  w=1u l=0.3u            ; one cr
 
 * The two halves see the same drain voltages when the inputs balance, so the
 * conversion adds no systematic offset.
-XMCP1   mirror loadp VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; load unit, 6 uA for a fast single node
-XMCP2   mirror loadp VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; load unit, 6 uA for a fast single node
-XMCP3   mirror loadp VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; load unit, 6 uA for a fast single node
-XMCN1   single loadn VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; matches XMCP
-XMCN2   single loadn VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; matches XMCP
-XMCN3   single loadn VDD VDD       sg13_lv_pmos  w=1u l=0.3u            ; matches XMCP
-XMND1   mirror mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; mirror unit, 2 uA
-XMND2   mirror mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; mirror unit, 2 uA
-XMND3   mirror mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; mirror unit, 2 uA
-XMNS1   single mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; matches XMND
-XMNS2   single mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; matches XMND
-XMNS3   single mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; matches XMND
+XMCP   mirror loadp VDD VDD       sg13_lv_pmos  w=3u l=0.3u ng=3        ; three load units, 6 uA for a fast single node
+XMCN   single loadn VDD VDD       sg13_lv_pmos  w=3u l=0.3u ng=3        ; matches XMCP
+XMND   mirror mirror VSS VSS      sg13_lv_nmos  w=3u l=0.5u ng=3        ; three mirror units, 2 uA each
+XMNS   single mirror VSS VSS      sg13_lv_nmos  w=3u l=0.5u ng=3        ; matches XMND
 
 * ------------------------------------------------------------------------------
 * replica gain stage
@@ -61,8 +40,7 @@ XMNS3   single mirror VSS VSS      sg13_lv_nmos  w=1u l=0.5u            ; matche
 * current steady while the input moves.
 XMLA    gain loadp VDD VDD         sg13_lv_pmos  w=1u l=0.3u            ; load unit
 XMLB    gain loadn VDD VDD         sg13_lv_pmos  w=1u l=0.3u            ; load unit
-XMG1    gain single VSS VSS        sg13_lv_nmos  w=1u l=0.5u            ; mirror unit
-XMG2    gain single VSS VSS        sg13_lv_nmos  w=1u l=0.5u            ; mirror unit
+XMG    gain single VSS VSS        sg13_lv_nmos  w=2u l=0.5u ng=2        ; two mirror units
 
 * The diode pair holds gain below about two VGS so it falls back quickly, and
 * leaks too little near the trip point to move it.

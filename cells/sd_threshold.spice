@@ -4,12 +4,12 @@
 .subckt sd_threshold VDD VSS VCM THP THN MID IHYS SD SDB
 
 * threshold resistors RT
-XRTP VCM THP VSS rppd w=0.5u l=45.5u b=2     ; RT, 100 nA of ITH gives the 7.07 mV replica input
-XRTN VCM THN VSS rppd w=0.5u l=45.5u b=2     ; matched to XRTP
+XRTP VCM THP VSS rppd w=0.5u l=46.5u b=2     ; RT near 73 kOhm, centres the assert level at tt
+XRTN VCM THN VSS rppd w=0.5u l=46.5u b=2     ; matched to XRTP
 
 * midpoint pair, 16 RT in all
-XRMP THP MID VSS rppd w=0.5u l=60.7u b=11    ; 8 RT, draws 1/16 of the threshold current
-XRMN THN MID VSS rppd w=0.5u l=60.7u b=11
+XRMP THP MID VSS rppd w=0.5u l=69.8u b=15    ; 8 RT, so the pair is 16 RT across THP and THN
+XRMN THN MID VSS rppd w=0.5u l=69.8u b=15
 XCMID MID VSS cap_cmim w=12u l=12u            ; 0.2 pF, holds MID against gate kickback
 
 * hysteresis steering

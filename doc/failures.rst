@@ -1,0 +1,53 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst   design failures met and their fixes
+.. ------------------------------------------------------------------------------
+
+=======================
+ZINSD Design Failures
+=======================
+
+Each entry gives a failure met while designing, its cause and its fix. The
+runs named are ``signoff sim signoff/zinsd.toml BENCH --corner CORNER`` on the
+schematic.
+
+1. SD chatter at the assert point
+=================================
+
+The first whole-circuit burst run at tt gave six SD edges instead of two, and
+a negative hysteresis (assert at 19.1 mVppd, deassert at 19.5 mVppd). SD rose,
+fell 25 ns later and rose again.
+
+Cause: the replica's coupling capacitors went to VSS, so THN carried about
+1 pF behind its bias resistor and the hysteresis step took about 80 ns to
+arrive. Meanwhile the SDB edge injected the steering switch's charge into THN,
+which raised THP-THN by 0.3 mV for a few tens of ns and pushed YR the wrong
+way, while YS-YR was only 60 uV past the trip point.
+
+Fix: the replica's coupling capacitors now bridge its own bias resistors
+(INP on THP, INN on THN), so THN sees only gate loads and the step arrives
+within a few ns. The steering switch was made smaller and a half-size dummy on
+the opposite phase takes back its charge. The burst run at tt then gave two
+edges and 3.27 dB of hysteresis.
+
+2. Coupling capacitor below 28 gate loads at ff_hot
+===================================================
+
+A 1.0 pF coupling capacitor measured 30 gate loads at tt but 27.1 at ff_hot,
+where cap_cmim is at its low end. It was raised to 1.13 pF (27.5 um square).
+
+3. Divider ratio moved by drain-induced barrier lowering
+========================================================
+
+With 2 um by 2 um pMOS units the divider's systematic copy error ran from
+-3.2% (ss_cold) to +1.1% (ff_hot). The input diode sits at its own VSG while
+the outputs see 0.32 to 0.71 V, and a short unit shifts with its drain
+voltage. Units of 0.4 um by 10 um hold the error between +0.9% and +1.2% at
+every corner, a constant that the centring of RT takes up.
+
+4. nMOS mirror copies high at a raised drain
+============================================
+
+A 2 uA copy of the NB reference into the pMOS diode came out 18% (ss_cold) to
+58% (ff_hot) high, because an L = 1 um nMOS unit with its drain at 0.6 V
+carries far more than at its own VGS (a halo-implant effect). Every copy of NB
+in the bias block is now cascoded so its drain sits at NB.
