@@ -26,21 +26,26 @@ Rsn    SN   INN  50
 XDUT   VDD VSS INP INN IREF SD zinsd
 Cload  SD   0    50f
 
-* SD after the settling time, for the early stop
-Bwatch WATCH 0    v = time > 300n ? v(SD) : 0
+* SD over the supply after the settling time, for the early stop
+Bwatch WATCH 0    v = time > 300n ? v(SD)/v(SUP) : 0
 
 .control
 * Newton and gmin stepping lose their way in the SD hysteresis loop at
 * ss_cold, so the operating point comes from a 20 us pseudo-transient from zero.
 optran 0 0 0 10n 20u 0
-save v(sd) v(env) v(watch)
-let stop_level = 0.8*v(sup)
-stop when v(watch) > $&stop_level
+save v(sd) v(env) v(watch) v(xdut.ys) v(xdut.yr)
+stop when v(watch) > 0.8
 tran 50p 2800n 0 50p
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)
 let env = v(env)
 wrdata assert_mc.txt sd env
+
+* idle difference of the two paths, which mismatch moves
+meas tran ys_idle avg v(xdut.ys) from=250n to=300n
+meas tran yr_idle avg v(xdut.yr) from=250n to=300n
+let idle_margin_mv = 1e3*(ys_idle - yr_idle)
+print idle_margin_mv
 .endc
 .end

@@ -51,3 +51,21 @@ A 2 uA copy of the NB reference into the pMOS diode came out 18% (ss_cold) to
 58% (ff_hot) high, because an L = 1 um nMOS unit with its drain at 0.6 V
 carries far more than at its own VGS (a halo-implant effect). Every copy of NB
 in the bias block is now cascoded so its drain sits at NB.
+
+5. Operating point lost in the SD loop at ss_cold
+=================================================
+
+The ripple bench at ss_cold stopped before its first time step: dynamic and
+true gmin stepping, source stepping and the built-in pseudo-transient all
+failed, and a small change of the supply source or of its resistance decided
+between success and failure. With the threshold steering driven from fixed
+sources instead of SD, gmin stepping converged at once.
+
+Cause: the hysteresis closes a positive feedback loop from SD through the
+steering switches, THN, the replica and the comparator back to SD, so Newton
+iterations that pass through a half-switched SD lose their way.
+
+Fix: every whole-circuit bench takes its operating point from a 20 us
+pseudo-transient from zero (``optran 0 0 0 10n 20u 0``), which settles like a
+power-up. At tt, where plain Newton also converges, both give the same
+operating point (noise bench, S of 0.947 mV either way).
