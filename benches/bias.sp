@@ -1,4 +1,4 @@
-bias: sd_bias tails, VCM and power-up
+ZINSD bias block, tails, VCM and power-up
 * ------------------------------------------------------------------------------
 * bias.sp   tail currents, VCM and its power-up settling
 * ------------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-divider_mc: sd_divider copy error at DC
+ZINSD divider copy error at DC
 * ------------------------------------------------------------------------------
 * divider_mc.sp   threshold divider copy error and outputs
 * ------------------------------------------------------------------------------

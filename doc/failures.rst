@@ -69,3 +69,29 @@ Fix: every whole-circuit bench takes its operating point from a 20 us
 pseudo-transient from zero (``optran 0 0 0 10n 20u 0``), which settles like a
 power-up. At tt, where plain Newton also converges, both give the same
 operating point (noise bench, S of 0.947 mV either way).
+
+6. Time step collapse on a supply edge at ss_cold
+=================================================
+
+The ripple run at ss_cold stopped at 590 ns with "timestep too small" on the
+first internal node of a divider string (``xdut.xdiv.th0_1``), on a 200 ps
+supply edge. More Newton iterations per step, a smaller voltage tolerance or
+a lower integration order did not help, and a smaller charge tolerance let
+the run pass with a one-point glitch of 130 mV on the supply pin.
+
+Cause: each divider string carries 2.5 to 10 nA, so the default current
+tolerance of 1 pA is too coarse for its internal nodes when the supply steps.
+
+Fix: abstol is 0.1 pA for every simulation of the configuration. The ripple
+run at ss_cold then completes with 60.6 mVpp on the pin and no SD edge.
+
+7. Every mismatch sample stuck high
+===================================
+
+The first two mismatch samples of assert_mc at tt both had SD high at the
+start of the ramp, so both printed the same floored assert level and the
+sample spread showed nothing. This is the path offset of the second review
+(a small squarer device of 1 um2 has about 3.8 mV of threshold sigma, which
+moves Y by several S). It is not fixed, because the offset correction is not
+built. The bench now also prints the idle difference of the two paths
+(idle_margin_mv), which shows the mismatch of each sample.

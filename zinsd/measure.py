@@ -183,32 +183,20 @@ def burst_timing(time, sd, env, idd, vdd, window=IDD_WINDOW):
     figures, notes = {}, []
 
     # SD edges against the burst edges
-    if value_at(time, sd, first_start) >= middle:
-        notes.append("SD is already high when the first burst starts, no assert time")
-    else:
-        assert_time = first_between(rises, first_start, first_end)
-        if assert_time is None:
-            notes.append("SD does not rise during the first burst, no assert time")
+    def delay(figure, edges, reference, stop, expected, failure):
+        state = value_at(time, sd, reference) >= middle
+        edge = first_between(edges, reference, stop) if state == expected else None
+        if edge is None:
+            notes.append(f"{failure}, no {figure}")
         else:
-            figures["assert_ns"] = 1e9 * (assert_time - first_start)
+            figures[figure] = 1e9 * (edge - reference)
 
-    if value_at(time, sd, first_end) < middle:
-        notes.append("SD is low when the first burst ends, no deassert time")
-    else:
-        deassert_time = first_between(falls, first_end, second_start)
-        if deassert_time is None:
-            notes.append("SD does not fall between the bursts, no deassert time")
-        else:
-            figures["deassert_ns"] = 1e9 * (deassert_time - first_end)
-
-    if value_at(time, sd, second_end) < middle:
-        notes.append("SD is low when the second burst ends, no large-burst deassert time")
-    else:
-        large_time = first_between(falls, second_end)
-        if large_time is None:
-            notes.append("SD does not fall after the second burst, no large-burst deassert time")
-        else:
-            figures["deassert_large_ns"] = 1e9 * (large_time - second_end)
+    delay("assert_ns", rises, first_start, first_end, False,
+          "SD is high before or does not rise during the first burst")
+    delay("deassert_ns", falls, first_end, second_start, True,
+          "SD is low at the end of or does not fall after the first burst")
+    delay("deassert_large_ns", falls, second_end, math.inf, True,
+          "SD is low at the end of or does not fall after the second burst")
 
     # supply current, idle and asserted
     idle = window_mean(time, idd, first_start - window, first_start)
