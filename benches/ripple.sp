@@ -4,9 +4,7 @@ ZINSD supply ripple, 10 mVppd input and 60 mVpp at 100 MHz on the supply
 * ------------------------------------------------------------------------------
 
 * supply: 100 MHz square wave of 60 mVpp, 200 ps edges, 1 Ohm, 10 pF at the pin
-* The wave starts from vdd with a half edge, because the operating point at
-* vdd-30 mV in the slow, cold corner does not converge from scratch.
-Vsup   SUP  0    pwl(0 {vdd} 100p {vdd+0.03} 4.9n {vdd+0.03} 5.1n {vdd-0.03} 9.9n {vdd-0.03} 10.1n {vdd+0.03}) r=100p
+Vsup   SUP  0    pulse({vdd-0.03} {vdd+0.03} 0 200p 200p 4.8n 10n)
 Rsup   SUP  VDD  1
 Cpin   VDD  0    10p
 Vss    VSS  0    0

@@ -11,19 +11,17 @@ Iref   IREF 0    10u
 * divider, bias, threshold and both squarers as in the top level
 XDIV   VDD IREF THP IHYS IBIAS                 sd_divider
 XBIAS  VDD VSS IBIAS VCM TSA TSB TRA TRB NB    sd_bias
-XTH    VDD VSS VCM THP THN MID IHYS SD SDB     sd_threshold
+XTH    VDD VSS VCM THP THN MID IHYS SDB        sd_threshold
 XSQS   VDD VSS VSS VSS MID MID TSA TSB YS      sd_squarer
 XSQR   VDD VSS THP THN THP THN TRA TRB YR      sd_squarer
 
 * SD state from the bench
-Vsd    SD   0    0
 Vsdb   SDB  0    {vdd}
 
 .control
 op
 let cm_low_uv  = 1e6*((v(xsqs.gp) + v(xsqs.gn))/2 - (v(xsqr.gp) + v(xsqr.gn))/2)
 let vt_low_mv  = 1e3*(v(thp) - v(thn))
-alter vsd dc = {vdd}
 alter vsdb dc = 0
 op
 let cm_high_uv = 1e6*((v(xsqs.gp) + v(xsqs.gn))/2 - (v(xsqr.gp) + v(xsqr.gn))/2)

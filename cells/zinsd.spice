@@ -6,7 +6,7 @@
 * threshold current and bias
 XDIV   VDD IREF THP IHYS IBIAS                 sd_divider
 XBIAS  VDD VSS IBIAS VCM TSA TSB TRA TRB NB    sd_bias
-XTH    VDD VSS VCM THP THN MID IHYS SD SDB     sd_threshold
+XTH    VDD VSS VCM THP THN MID IHYS SDB        sd_threshold
 
 * signal and replica squarers
 * The replica's coupling capacitors bridge its own bias resistors, so THP and THN

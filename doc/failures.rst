@@ -70,20 +70,21 @@ pseudo-transient from zero (``optran 0 0 0 10n 20u 0``), which settles like a
 power-up. At tt, where plain Newton also converges, both give the same
 operating point (noise bench, S of 0.947 mV either way).
 
-6. Time step collapse on a supply edge at ss_cold
+6. Time step collapse at 590 ns in the ripple run
 =================================================
 
-The ripple run at ss_cold stopped at 590 ns with "timestep too small" on the
-first internal node of a divider string (``xdut.xdiv.th0_1``), on a 200 ps
-supply edge. More Newton iterations per step, a smaller voltage tolerance or
-a lower integration order did not help, and a smaller charge tolerance let
-the run pass with a one-point glitch of 130 mV on the supply pin.
+The ripple run stopped at 590.06 ns with "timestep too small", first at
+ss_cold and then, in the first whole sign-off run, at tt as well. Tighter
+tolerances moved the failure or hid it behind a one-point glitch of 130 mV on
+the supply pin.
 
-Cause: each divider string carries 2.5 to 10 nA, so the default current
-tolerance of 1 pA is too coarse for its internal nodes when the supply steps.
+Cause: the supply wave was a repeating PWL source (``r=``), and the stop came
+at the same time in every corner, on one of its edges. A supply wave that
+starts at vdd had been chosen to help the Newton operating point, which the
+pseudo-transient of entry 5 made unnecessary.
 
-Fix: abstol is 0.1 pA for every simulation of the configuration. The ripple
-run at ss_cold then completes with 60.6 mVpp on the pin and no SD edge.
+Fix: the supply wave is a plain pulse source again. The ripple run at ss_cold
+then completes with 60.5 mVpp on the pin and no SD edge.
 
 7. Every mismatch sample stuck high
 ===================================
@@ -95,3 +96,21 @@ sample spread showed nothing. This is the path offset of the second review
 moves Y by several S). It is not fixed, because the offset correction is not
 built. The bench now also prints the idle difference of the two paths
 (idle_margin_mv), which shows the mismatch of each sample.
+
+8. SD chatter at the deassert point at ff_hot
+=============================================
+
+The first whole sign-off run gave four SD edges at ff_hot: SD fell at
+13.3 mVppd, rose 8.5 ns later and fell again. THP-THN dropped from 4.45 mV to
+0.81 mV for a few ns at the SD falling edge.
+
+Cause: the steering switch was timed by SDB and its charge-cancelling dummy by
+SD. SD drives the 50 fF pin and switches after SDB, so between the two edges
+the switch charge sat alone on THN, which then had no capacitor. The spike
+lowered the threshold at the moment SD fell, against the decision.
+
+Fix: a local inverter inside sd_threshold makes the complement of SDB, and it
+times both the dummy and the VCM switch. The switches are of minimum size, and
+THP and THN each carry 0.2 pF, which holds a residual spike small and still
+lets the hysteresis step settle within about 15 ns. The deassert at ff_hot
+then gave one clean edge.
