@@ -4,9 +4,13 @@ ZINSD noise of YS-YR at idle and margins in sigma
 * ------------------------------------------------------------------------------
 
 * supply and reference
-Vsup   VDD  0    {vdd}
+Vsup   SUP  0    {vdd}
+Rsup   SUP  VDD  0.5
+Cdec   VDD  0    10p
 Vss    VSS  0    0
 Iref   IREF 0    10u
+Rref   IREF 0    10meg
+Cref   IREF 0    0.2p
 
 * quiet input from two 50 Ohm sources
 Vin    SP   0    dc 0.6 ac 1

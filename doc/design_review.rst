@@ -125,7 +125,7 @@ held for the plan.
      - serious
      - A signed offset correction between YS and YR (such as an auto-zero
        of the squarer inputs) is needed. Not built.
-     - assert_mc stretch row, listed as pending
+     - assert_mc stretch row; offset correction listed as pending
    * - 13
      - A 1 Vppd burst decays from far above the threshold and misses the
        120 ns deassert limit.
@@ -139,6 +139,9 @@ held for the plan.
      - serious
      - The replica's coupling capacitors bridge its own bias resistors, so
        the step reaches its gates within a few ns and then passes RL·CF
-       only. Fast hysteresis at the comparator and a ramp with injected noise
-       are not built.
+       only. The steering switch and its charge-cancelling dummy are timed
+       from SDB alone, and THP and THN carry 0.2 pF each, so the switch
+       charge at the SD edge does not move the threshold against the
+       decision. Fast hysteresis at the comparator and a ramp with injected
+       noise are not built.
      - burst rows at every corner; the rest listed as pending

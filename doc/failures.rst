@@ -114,3 +114,18 @@ times both the dummy and the VCM switch. The switches are of minimum size, and
 THP and THN each carry 0.2 pF, which holds a residual spike small and still
 lets the hysteresis step settle within about 15 ns. The deassert at ff_hot
 then gave one clean edge.
+
+9. No operating point in the noise bench at ff_hot
+==================================================
+
+The noise bench stopped before its .noise run at ff_hot: the 20 us
+pseudo-transient of entry 5 failed with "timestep too small" and left IREF
+at NaN. The bench drove IREF from an ideal current source with nothing else
+on the node, unlike the whole-circuit benches, so at the start of the
+pseudo-transient, with every pMOS of the divider off, the node had no path
+at all.
+
+Fix: the noise bench now uses the same supply and reference as the other
+whole-circuit benches: the supply through 0.5 Ohm with 10 pF at the pin, and
+10 Mohm with 0.2 pF beside the 10 uA source. It then ran at every corner
+(ff_hot: S of 0.456 mV, 124.7 uV of noise).
