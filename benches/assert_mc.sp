@@ -35,7 +35,9 @@ Bwatch WATCH 0    v = time > 300n ? v(SD)/v(SUP) : 0
 optran 0 0 0 10n 20u 0
 save v(sd) v(env) v(watch) v(xdut.ys) v(xdut.yr)
 stop when v(watch) > 0.8
-tran 50p 2800n 0 50p
+* steps of 100 ps, ten to the 1 GHz period, keep CI within two cores; the
+* burst figures at tt moved by 0.06 dB against 50 ps (ZINSD Design Failures, 10)
+tran 100p 2800n 0 100p
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

@@ -31,7 +31,9 @@ Cload  SD   0    50f
 * ss_cold, so the operating point comes from a 20 us pseudo-transient from zero.
 optran 0 0 0 10n 20u 0
 save v(sd) v(env) i(vsup)
-tran 50p 2000n 0 50p
+* steps of 100 ps, ten to the 1 GHz period, keep CI within two cores; the
+* burst figures at tt moved by 0.06 dB against 50 ps (ZINSD Design Failures, 10)
+tran 100p 2000n 0 100p
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

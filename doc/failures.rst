@@ -129,3 +129,24 @@ Fix: the noise bench now uses the same supply and reference as the other
 whole-circuit benches: the supply through 0.5 Ohm with 10 pF at the pin, and
 10 Mohm with 0.2 pF beside the 10 uA source. It then ran at every corner
 (ff_hot: S of 0.456 mV, 124.7 uV of noise).
+
+10. CI over its time on two cores
+=================================
+
+The first whole CI run on a clean clone took 36.9 minutes of wall time on
+eight cores but 261 minutes of processor time, which on a machine of two cores
+is about 130 minutes, over the 120 minute limit of CI. The assert_mc bench
+alone took about 150 of them: with the path mismatch of Design Review entry
+12, eleven of its twenty samples never assert and run the whole 2.8 us ramp
+at a 50 ps step, about 12 minutes each. The burst benches took another 55.
+
+Cause: every whole-circuit time step evaluates the divider's 264 pMOS units,
+three quarters of all devices, and the 1 GHz input held the step at its
+50 ps maximum. A pseudo-transient operating point costs 21 s and KLU in place
+of the default solver was slower, so neither was the lever.
+
+Fix: burst, burst_timing and assert_mc step at 100 ps, ten points of the
+1 GHz period, which halves their time. Against 50 ps the burst bench at tt
+moved from 19.97 to 20.11 mVppd (0.06 dB) and from 3.188 to 3.183 dB of
+hysteresis, and a 500 ns cut of burst_timing at tt asserted 0.16 ns later.
+The ripple bench keeps 50 ps for its 200 ps supply edges.
