@@ -112,8 +112,8 @@ Known misses and weak points, each written down with its reason:
   assert level. The idle difference of the two paths runs from -4.7 to
   +9.8 mV against an S of about 1 mV. A signed offset correction between the
   two paths is not built (Design Review, entry 12). Without mismatch
-  (`signoff sim signoff/zinsd.toml assert_mc --samples 0`, commit 2e22a5a's
-  cells) the bench gives +0.76 dB at ss_cold and -0.53 dB at ff_hot, as the
+  (`signoff sim signoff/zinsd.toml assert_mc --samples 0` on the cells and
+  decks of commit db7cbfe) the bench gives +0.76 dB at ss_cold and -0.53 dB at ff_hot, as the
   burst bench's assert levels of 21.84 and 18.81 mVppd do.
 - S is half the plan's or less (a third at ss_cold), and the noise of YS-YR
   is 1.2 to 2 times the plan's, so the noise margins fall short of Section 4 of
