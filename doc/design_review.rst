@@ -106,9 +106,10 @@ covers it.
 2. Findings of the second review
 ================================
 
-A second reading of the plan found three more cases, each checked against
-the first cut with the burst, burst_timing and assert_mc benches. All three
-held for the plan.
+A second reading of the plan found three more cases. Each was checked
+against the first cut with the burst, burst_timing and assert_mc benches of
+the sign-off run inside CI on a clean clone of commit db7cbfe, on the
+schematic. All three held for the plan.
 
 .. list-table::
    :header-rows: 1
