@@ -198,9 +198,8 @@ for the first cut and is covered by the run named beside it.
      - The trim current is the hold voltage over rhigh matched to RL, and
        the integrator is degenerated with rhigh, so the loop bandwidth times
        the filter tau stays nearly constant.
-     - autozero bench (residual and window length at every corner); the
-       phase-margin row waits for its loop-gain bench, and a loop-gain deck
-       run outside CI gave 70 to 82 degrees on the first cut
+     - autozero bench (residual and window length at every corner);
+       autozero_loop bench (coarse-loop phase margin at every corner)
    * - 18
      - Plus or minus 1 dB of assert amplitude was turned into a path offset
        of -0.37 S to +0.58 S, which is 2 dB. The assert level is read as

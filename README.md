@@ -109,7 +109,7 @@ starts its stimulus at 12 us, after the window has released at every corner.
 | start_up (us) | at most 5 | 4.14 | 3.67 | 4.57 | met |
 | deassert_large (ns, 1 Vppd burst of 300 ns, project row) | at most 120 | 21.4 | 77.1 | 15.1 | met |
 | autozero_residual (S, project row) | at most 0.055 | no trip at +-2 uA | 0.697 | run stopped | missed, pending |
-| autozero_phase_margin (deg, project row) | at least 60 | | | | no bench, pending |
+| autozero_phase_margin (deg, project row) | at least 60 | 72.04 | 67.69 | 79.32 | met |
 | hold_droop (S, ff_hot and ss_cold, project row) | at most 0.02 | | run stopped | no trip | missed, pending |
 | assert_3sigma (dB, stretch, 20 seeds, tt) | -1 to 1 | -33.7 (3 sigma) | | | missed |
 | model_agreement (dB) | at most 1 | | | | not built, pending |
@@ -120,6 +120,25 @@ but judged at tt only. power_up also prints the ready time, from the supply at
 90% to the end of the power-on window: 10.14, 10.41 and 10.10 us at tt,
 ss_cold and ff_hot. A second 40 mVppd burst 200 ns after the first asserts in
 18.2, 25.1 and 13.5 ns, against 18.0, 24.5 and 13.5 ns for the first.
+
+The phase margin is not from the CI run above. It comes from `signoff sim
+signoff/zinsd.toml autozero_loop` at each corner, on the cells of commit
+3b6155a. The bench breaks the coarse loop at the trim transconductor's gates
+and takes the smallest margin of the four coarse phases of a window (assert
+and deassert half, spare pair in and out), which lie within 1.8 degrees of
+each other at every corner. The following table gives the figures of the
+phase with the least margin.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin (deg) | 72.04 | 67.69 | 79.32 |
+| unity-gain frequency (kHz) | 798.5 | 780.1 | 611.1 |
+| gain margin (dB) | 18.77 | 17.16 | 22.39 |
+
+A two-step deck kept outside the project, written before sd_clamp existed,
+gave 73.82 degrees at tt for the assert half with the spare pair in on the
+same cells. The bench's own deck with sd_clamp removed gave 73.73, so the
+clamp's load on YS and YR costs about 1.7 degrees.
 
 ### 2.2 Auto-zero and mismatch
 
@@ -132,9 +151,8 @@ residual row at tt and ss_cold (+0.009 and -0.018 S, -0.001 and -0.053 S,
 assert and deassert), but at +2 uA into YS it leaves +0.216 and +0.697 S at
 ss_cold and a trip past the end of the test ramp at tt, and after -2 uA SD
 never rises on the ramp. At ff_hot the autozero bench, and at ss_cold the hold
-bench, stopped with "Timestep too small" after the window. The phase-margin
-row has no bench yet. These rows are open in `signoff/pending`, with the
-figures of the attempts made so far. `make mismatch` gave the following at the
+bench, stopped with "Timestep too small" after the window. These rows are
+open in `signoff/pending`, with the figures of the attempts made so far. `make mismatch` gave the following at the
 outer corners.
 
 | Corner | Samples | Stuck high | Deaf | Not released | Assert, samples with both levels (dB) | Hysteresis (dB) | assert_3sigma (dB) |
