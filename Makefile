@@ -9,8 +9,8 @@ SIGNOFF  ?= signoff
 
 .PHONY: burst test signoff blocks mismatch crossings noise-ramp temperature cal-burst divider rtl rtl-test clean
 
-# noise sequences of make noise-ramp, one to three
-NOISE_SEEDS := 101 102 103
+# noise sequences of make noise-ramp
+NOISE_SEQUENCES := 1,2,3
 CROSSINGS   := ff_hot_low,ss_cold_bcs,ff_hot_wcs
 JOBS        ?= 4
 
@@ -48,18 +48,17 @@ crossings:
 	  por power_up --corner $(CROSSINGS) -j $(JOBS)
 
 # burst ramp under noise at every corner, and a quiet input under noise at
-# ff_hot. The seed does not reach trrandom in a run without mismatch yet, so
-# the three runs of a corner repeat one sequence.
-NOISE_RUNS := $(foreach corner,$(CORNERS),$(foreach seed,$(NOISE_SEEDS),noise-ramp-$(corner)-$(seed)))
+# ff_hot
+NOISE_RUNS := $(foreach corner,$(CORNERS),noise-ramp-$(corner))
 
 noise-ramp: $(NOISE_RUNS) noise-quiet
 
 noise-ramp-%:
-	$(SIGNOFF) sim $(CONFIG) noise_ramp --corner $(word 1,$(subst -, ,$*)) \
-	  --seed $(word 2,$(subst -, ,$*)) --out build/signoff/noise_ramp_$*
+	$(SIGNOFF) sim $(CONFIG) noise_ramp --corner $* \
+	  --at noise_sequence=$(NOISE_SEQUENCES) -j $(JOBS) --out build/signoff/noise_ramp_$*
 
 noise-quiet:
-	$(SIGNOFF) sim $(CONFIG) noise_quiet --corner ff_hot --seed $(word 1,$(NOISE_SEEDS)) \
+	$(SIGNOFF) sim $(CONFIG) noise_quiet --corner ff_hot --at noise_sequence=1 \
 	  --out build/signoff/noise_quiet
 
 # window at 27 C, then the burst ramp at -40 C and 100 C with the trims held

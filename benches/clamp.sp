@@ -18,7 +18,7 @@ XSQR   VDD VSS THP THN THP THN TRA TRB YR      sd_squarer
 * clamp, with its filter-node currents read through zero-volt sources
 Vpys   YS   YSC  0
 Vpyr   YR   YRC  0
-XCLP   VDD VSS YSC YRC NB IREF SDB sd_clamp
+XCLP   VDD VSS YSC YRC NB IREF SDB VSS sd_clamp
 
 * Iex stands for the squarer's excess current on YS. The transient ramps it
 * slowly to about 1 uA and 30 uA of clamp current and steps it by 10% at each.

@@ -11,7 +11,11 @@
 * ngspice cuts trtol to 1 once XSPICE devices are present, which halves the
 * time step on a 1 GHz input. xtrtol gives part of it back, and the looser
 * reltol saves Newton iterations.
-.options reltol=2e-4 xtrtol=3
+*
+* A slow crossing of the trip point stopped runs with "Timestep too small"
+* at ss_cold and ff_hot. 1e15 Ohm from every node to ground lets them run
+* through. It adds 1 fA per volt, a few uV of hold difference in 10 ms.
+.options reltol=2e-4 xtrtol=3 rshunt=1e15
 
 * ------------------------------------------------------------------------------
 * Supply from zero through 1 Ohm, 10 pF at the pin

@@ -252,11 +252,11 @@ XUKNP  PUN   FN    REF   VDD sg13_lv_pmos w=1u   l=0.13u
 * coarse integrator
 * ------------------------------------------------------------------------------
 
-* Twenty-eight RL units between the sources hold the coarse loop's unity
-* gain between 0.6 and 0.8 MHz at every corner, with 70 to 82 degrees of
-* phase margin in the whole circuit. ss_cold is the tightest: the comparator
-* gains most and the trim pair least there. The device part of 1/gm grows
-* with temperature while RL shrinks, which keeps ff_hot from falling far.
+* Seventeen RL units between the sources put the coarse loop's unity gain
+* near 1.1 MHz at ss_cold with 65 degrees of phase margin (autozero_loop
+* bench). ss_cold is the tightest: the comparator gains most and the trim
+* pair least there. With 28 units the loop had 68 degrees but left a
+* +-2 uA offset 0.1 to 0.2 S short of its null after eight clocks.
 XENT   TEN   WIN   VSS   VSS sg13_lv_nmos w=2u l=0.13u       ; off outside a window
 XTA    SA    NB    TEN   VSS sg13_lv_nmos w=1u l=1u          ; half an NB unit, about 0.5 uA
 XTB    SB    NB    TEN   VSS sg13_lv_nmos w=1u l=1u           ; as XTA
@@ -278,18 +278,7 @@ XRD13  RD12  RD13  VSS rhigh w=1u l=8u
 XRD14  RD13  RD14  VSS rhigh w=1u l=8u
 XRD15  RD14  RD15  VSS rhigh w=1u l=8u
 XRD16  RD15  RD16  VSS rhigh w=1u l=8u
-XRD17  RD16  RD17  VSS rhigh w=1u l=8u
-XRD18  RD17  RD18  VSS rhigh w=1u l=8u
-XRD19  RD18  RD19  VSS rhigh w=1u l=8u
-XRD20  RD19  RD20  VSS rhigh w=1u l=8u
-XRD21  RD20  RD21  VSS rhigh w=1u l=8u
-XRD22  RD21  RD22  VSS rhigh w=1u l=8u
-XRD23  RD22  RD23  VSS rhigh w=1u l=8u
-XRD24  RD23  RD24  VSS rhigh w=1u l=8u
-XRD25  RD24  RD25  VSS rhigh w=1u l=8u
-XRD26  RD25  RD26  VSS rhigh w=1u l=8u
-XRD27  RD26  RD27  VSS rhigh w=1u l=8u
-XRD28  RD27  SB    VSS rhigh w=1u l=8u
+XRD17  RD16  SB    VSS rhigh w=1u l=8u
 
 * input, LOADP or LOADN while clearing
 XZ0N1  AZ0   RSB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u     ; NOR of RSB and SL, the assert reset
@@ -304,17 +293,21 @@ XGZN   LOADN AZ0   GI    VSS sg13_lv_nmos w=0.5u l=0.13u
 XGZP   LOADN AZ0B  GI    VDD sg13_lv_pmos w=1u   l=0.13u
 
 * loads and copies
-XL1    D1    D1    VDD   VDD sg13_lv_pmos w=2u l=4u          ; weak inversion, 0.1 V of compliance at the top of the range
-XL2    D2    D2    VDD   VDD sg13_lv_pmos w=2u l=4u           ; as XL1
-XP1A   OUTP  D1    VDD   VDD sg13_lv_pmos w=2u l=4u           ; one copy of the load
-XP2A   OUTN  D2    VDD   VDD sg13_lv_pmos w=2u l=4u
-XP1C   OUT2P D1    P2E   VDD sg13_lv_pmos w=2u l=4u          ; second output, only with the spare pair
-XP2C   OUT2N D2    P2E   VDD sg13_lv_pmos w=2u l=4u
+XL1    D1    D1    VDD   VDD sg13_lv_pmos w=4u l=2u          ; weak inversion, saturated to 0.15 V of drop at ss_cold
+XL2    D2    D2    VDD   VDD sg13_lv_pmos w=4u l=2u           ; as XL1
+XP1A   OUTP  D1    VDD   VDD sg13_lv_pmos w=4u l=2u           ; one copy of the load
+XP2A   OUTN  D2    VDD   VDD sg13_lv_pmos w=4u l=2u
+XP1C   OUT2P D1    P2E   VDD sg13_lv_pmos w=4u l=2u          ; second output, only with the spare pair
+XP2C   OUT2N D2    P2E   VDD sg13_lv_pmos w=4u l=2u
 XP2E   P2E   K2B   VDD   VDD sg13_lv_pmos w=2u l=0.13u        ; wide, a few mV at 1 uA
 
 * off outside a window
 * Mirror gates are pulled to their rails, so no copy decays into REF for
-* microseconds after the tails open.
+* microseconds after the tails open. Coming back from VDD takes D1 and D2
+* about 180 ns, and the memories learn in the reset only after that, so the
+* reset lasts three clocks. With one clock the memories kept about half
+* their current, and the 1.2 uA left over lifted the bus, REF and the hold
+* pairs by up to 0.2 V during the first coarse phase.
 XOF1   D1    WIN   VDD   VDD sg13_lv_pmos w=0.3u l=0.13u      ; minimum, off in a window
 XOF2   D2    WIN   VDD   VDD sg13_lv_pmos w=0.3u l=0.13u
 
@@ -385,8 +378,7 @@ XL2IP  L2    L2B   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * diode-connected outside a window too
 * The outputs are then parked at REF and the memories' sources are open, so
-* every memory starts a window near its diode voltage without loading REF,
-* and the two-clock reset is enough to clear it.
+* every memory starts a window near its diode voltage without loading REF.
 XMSC   MSC   WIN   VSS   VSS sg13_lv_nmos w=2u l=0.13u        ; wide, a few mV at 1 uA
 XMSC2  MSC2  K2    VSS   VSS sg13_lv_nmos w=2u l=0.13u       ; second pair's memories only while it runs
 XMWN1  MWB   LR    VSS   VSS sg13_lv_nmos w=0.3u l=0.13u     ; NOR of LR and WINB
@@ -440,8 +432,8 @@ XNRC   RN    VN0   NRE   VSS sg13_lv_nmos w=0.35u l=10.7u    ; 26 nA from the IR
 XNRE   NRE   FN    VSS   VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pump devices
-* The first fine phase travels the conversion offset, so it runs a strong
-* set that starts at 240 nA a side and decays. Every fine phase also runs a
+* The first fine phase of each threshold travels the conversion offset, so
+* it runs a strong set that starts at 240 nA a side and decays. Every fine phase also runs a
 * fixed weak set of about 4 nA a side, doubled while the spare pair is
 * joined, which is what is left at the end: a dither of a few hundredths
 * of S. The memories put every later coarse phase close to the trip point,
@@ -477,13 +469,11 @@ XFSP2  FSB   SP    VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 XFSIN  FS    FSB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u
 XFSIP  FS    FSB   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* first fine phase, positive orientation with sel_d low
-XFFN1  FFB   FN    FFX   VSS sg13_lv_nmos w=0.9u l=0.13u     ; NAND of FN, BP and SLB
-XFFN2  FFX   BP    FFY   VSS sg13_lv_nmos w=0.9u l=0.13u
-XFFN3  FFY   SLB   VSS   VSS sg13_lv_nmos w=0.9u l=0.13u
+* first fine phase of each threshold, positive orientation
+XFFN1  FFB   FN    FFX   VSS sg13_lv_nmos w=0.6u l=0.13u     ; NAND of FN and BP
+XFFN2  FFX   BP    VSS   VSS sg13_lv_nmos w=0.6u l=0.13u
 XFFP1  FFB   FN    VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 XFFP2  FFB   BP    VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
-XFFP3  FFB   SLB   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 XFFIN  FF    FFB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u
 XFFIP  FF    FFB   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * sd_clamp.spice   excursion clamp of YS against YR, hysteresis kick
 * ------------------------------------------------------------------------------
-.subckt sd_clamp VDD VSS YS YR NB IREF SDB
+.subckt sd_clamp VDD VSS YS YR NB IREF SDB BLANK
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -87,6 +87,15 @@ XMI1P  KB    K     VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u       ; twice the nMO
 XMI2N  KK    KB    VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u       ; as XMI1N
 XMI2P  KK    KB    VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u       ; as XMI1P
 XMK    G     KK    VDD   VDD   sg13_lv_pmos w=2u l=0.5u          ; keeper, about 10 kOhm on, under 1 nA off at ff_hot
+
+* off through a window
+* A window can start with YS well below YR. When the loop then pulls YS up,
+* the detector lets go and the keeper's step on G reached YS through XCC as
+* 35 mV, which threw the coarse phase off, so the clamp stays off while BLANK
+* is high.
+XMBN   BLB   BLANK VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u       ; minimum, static through a window
+XMBP   BLB   BLANK VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u
+XMKW   G     BLB   VDD   VDD   sg13_lv_pmos w=2u l=0.5u          ; as XMK
 XCKG   KB    G     cap_cmim w=11.5u l=11.5u                      ; 0.2 pF, drops G by about 0.3 V when the keeper lets go
 
 * ------------------------------------------------------------------------------

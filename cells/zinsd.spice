@@ -25,7 +25,7 @@ XAZ    VDD VSS NB IREF LOADP LOADN DEC MID THP THN BIASP BIASN
 XTRIM  VDD VSS NB IREF YS YR SDB SEL_D HAP HAN HDP HDN REF sd_trim
 
 * excursion clamp and hysteresis kick
-XCLP   VDD VSS YS YR NB IREF SDB               sd_clamp
+XCLP   VDD VSS YS YR NB IREF SDB BLANK         sd_clamp
 
 * window clock and power-on reset
 XOSC   VDD VSS IREF RUN CLK                    sd_oscillator

@@ -322,6 +322,82 @@ figures.
 Cause: a run without mismatch samples gets seed 1 in its header whatever
 `signoff sim --seed` says, and trrandom draws from that seed.
 
-Fix: open. The deck needs a parameter of its own that changes the
-sequence, for example a second trrandom source drawing at a rate set by
-the parameter.
+Fix: the noise source takes a deck parameter, noise_sequence, which
+`make noise-ramp` sets to 1, 2 and 3 with ``--at``. Each step starts the
+draws 5 us earlier and the current stays off until the stimulus starts, so
+the three ramps of 4.4 us share no sample.
+
+21. Memories that learn before their mirror has turned on
+=========================================================
+
+In a plain ngspice deck of one power-on window at tt (outside the project),
+the hold pairs' common mode rose from 0.73 to 0.96 V during the first coarse
+phase, and REF, which the hold capacitors return to, rose from 0.74 to
+0.88 V with it. Both relaxed during the fine phase that followed. With +2 uA
+into YS the trim then moved YS-YR by 0.6 mV, and the window left the assert
+threshold 0.8 S high.
+
+Cause: the integrator's mirror gates are pulled to VDD outside a window and
+need about 180 ns to come down, while the reset, in which the memories learn
+the output currents, lasted one clock of 88 ns. The memories learned about
+half their current, and the 1.2 uA left over charged the bus. At 90 mV of
+hold difference the trim pair's output moves by about 1.1 uA per volt of
+common mode, so the relaxing common mode moved the trim while the fine
+phase was running.
+
+Fix: the reset lasts three clocks. The common-mode rise in the first
+coarse phase fell to 0.07 V, and the same deck left the assert threshold
+within 0.2 S at +2 uA.
+
+22. The clamp's release kicked the window
+=========================================
+
+With -2 uA into YS, YS-YR jumped from -1.5 to +35 mV within 20 ns in the
+middle of the first coarse phase, and the window left SD stuck low.
+
+Cause: the window starts with YS 22 mV below YR, so the clamp engaged. As
+the loop pulled YS up, its detector let go, and the keeper's step on the
+clamp gate reached YS through the Miller capacitor.
+
+Fix: BLANK holds the clamp gate at VDD through a second keeper, so the clamp
+stays off through a window.
+
+23. Second halves that start away from the trip point
+=====================================================
+
+After the fixes above, a +2 uA window at ss_cold still left the assert
+threshold 0.11 to 0.17 S high. The coarse phase of each second half stopped
+0.4 to 0.7 mV of YS-YR from the trip point, and the weak pump travelled
+0.2 mV of it in the five clocks of a fine phase.
+
+Cause: the memories learn with the integrator outputs at their diode
+voltage near 0.8 V, while in the next coarse phase the outputs follow the
+bus, which the hold difference splits by 0.1 V. At ss_cold the upper output
+reaches 0.94 V of a 1.08 V supply, where the pMOS copy leaves saturation,
+and the two outputs' currents then differ by about 10 nA.
+
+Fix: in part. The copies are 4u/2u in place of 2u/4u, which saturate 50 mV
+closer to the supply, the degeneration of the integrator is 17 RL units in
+place of 28, which raises the coarse loop's gain at 65 degrees of phase
+margin, and the strong pump set runs in the first fine phase of both
+thresholds. The residual row stays open with its figures. Widening the
+weak pump's devices, which are of minimum width and copy 1.3 nA at ss_cold
+against 18 nA at ff_hot, and lengthening every fine phase by a clock were
+tried and each made one corner worse, because the fine phases end at a
+random point of a limit cycle of several hundredths of S.
+
+24. A glitch of SD on a very slow crossing
+==========================================
+
+At ff_hot the autozero bench's test current crosses the trip point at about
+0.2 S per microsecond, and SD rose, fell 3 ns later and rose again, and did
+the same on the way down. The bench read these edges as both trips and
+failed.
+
+Cause: the decision crosses the thresholds of the SD drivers slowly, and the
+hysteresis kick on YR reaches the comparator's output the wrong way for a
+few ns. The burst ramp crosses about ten times faster and gives two edges.
+
+Fix: open in the circuit. The bench now treats SD edges closer than 50 ns
+as one trip, reads YS-YR 5 ns ahead of each edge, before the steering acts,
+and prints the glitches it skipped, which `signoff/pending` lists.

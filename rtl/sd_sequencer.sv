@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module sd_sequencer #(
-  parameter int R  = 1,   // hold reset
+  parameter int R  = 3,   // hold reset
   parameter int C1 = 8,   // coarse, positive orientation
   parameter int F  = 5,   // fine, each orientation
   parameter int C2 = 4,   // coarse, negative orientation

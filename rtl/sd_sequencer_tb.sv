@@ -6,7 +6,7 @@
 module sd_sequencer_tb;
 
   localparam real PERIOD  = 90.0;
-  localparam int  STEPS   = 50;
+  localparam int  STEPS   = 54;
   localparam real TIMEOUT = 100_000.0;
 
   logic clk = 1'b0;
@@ -37,7 +37,7 @@ module sd_sequencer_tb;
     index = 0;
     for (int half = 0; half < 2; half++) begin
       extra = half ? DEASSERT : QUIET;
-      expected[index++] = HOLD_RESET | extra;
+      repeat (3) expected[index++] = HOLD_RESET | extra;
       repeat (8) expected[index++] = COARSE_POS | extra;
       repeat (5) expected[index++] = FINE_POS | extra;
       repeat (4) expected[index++] = COARSE_NEG | extra;

@@ -584,6 +584,17 @@ def test_autozero_counts_sd_after_the_window():
     assert figures["sd_after"] == 1
 
 
+def test_autozero_skips_a_drop_of_sd_after_the_trip():
+    residuals = ((0.05, -0.02), (0.01, 0.03))
+    time, sd, *rest = autozero_record(residuals)
+    rise = measure.crossings(time, sd, 0.5 * VDD, "rising")[0]
+    drop = pulses(time, [rise + 4e-9, rise + 10e-9])
+    figures, _ = measure.autozero(time, sd - drop, *rest, VDD)
+    assert figures["sd_glitches_1"] == 1 and figures["sd_glitches"] == 1
+    assert figures["residual_assert_s_1"] == pytest.approx(0.05, abs=2e-3)
+    assert figures["residual_deassert_s_1"] == pytest.approx(-0.02, abs=2e-3)
+
+
 def test_autozero_failures():
     time, sd, blank, cal, por, ys, yr, yp, yn, ym, test = autozero_record(((0.0, 0.0),
                                                                           (0.0, 0.0)))

@@ -362,6 +362,8 @@ SETTLED_SLOPE   = 0.3e6      # TEST volts per second, slow enough to read the tr
 SLOPE_SPAN      = 150e-9
 KICK_SETTLE     = 300e-9     # after SD rises, before the deassert trim is read
 TRIP_GUARD      = 30e-9
+GLITCH          = 50e-9      # SD edges closer than this belong to one trip
+EDGE_LEAD       = 5e-9       # the path is read this long before an SD edge, ahead of the steering
 
 
 def rising_edges(time, signal, level):
@@ -383,11 +385,19 @@ def trips(time, sd, path, reference, test, ramp, vdd):
     rise = first_between(rising_edges(time, sd, middle), ramp)
     if rise is None:
         raise MeasureError(f"SD never rises on the test ramp at {ramp:.4g} s")
-    figures["residual_assert_s"] = (idle - value_at(time, path, rise) - signal) / signal
+    figures["residual_assert_s"] = (idle - value_at(time, path, rise - EDGE_LEAD) - signal) / signal
 
     # deassert trip, against the deassert trim's own idle value, which the
     # slow parts of the ramp give by a straight line through zero current
-    fall = first_between(crossings(time, sd, middle, "falling"), rise)
+    # A very slow crossing can toggle SD for a few ns around either trip.
+    # Edges closer than GLITCH to the one before belong to the same trip, the
+    # deassert trip is the first fall after the assert trip's last edge, and
+    # each extra pair of edges counts as a glitch.
+    edges = np.sort(crossings(time, sd, middle, "both"))
+    edges = edges[edges >= rise]
+    clusters = np.split(edges, np.flatnonzero(np.diff(edges) >= GLITCH) + 1)
+    glitches = sum((len(cluster) - 1) // 2 for cluster in clusters[:2])
+    fall = clusters[1][0] if len(clusters) > 1 and len(clusters[0]) % 2 == 1 else None
     if fall is None:
         raise MeasureError(f"SD never falls after the trip at {rise:.4g} s")
     fast = np.cumsum(np.abs(np.gradient(test, time)) > SETTLED_SLOPE)
@@ -402,9 +412,10 @@ def trips(time, sd, path, reference, test, ramp, vdd):
     if not gain < 0:
         raise MeasureError("YS-YR does not fall with the test current")
     released_signal = window_mean(time, reference, rise + KICK_SETTLE, fall)
-    figures["residual_deassert_s"] = ((idle_deassert - value_at(time, path, fall)
+    figures["residual_deassert_s"] = ((idle_deassert - value_at(time, path, fall - EDGE_LEAD)
                                        - released_signal) / signal)
     figures["s_mv"] = 1e3 * signal
+    figures["sd_glitches"] = glitches
     return figures
 
 
@@ -477,6 +488,7 @@ def autozero(time, sd, blank, cal, por, ys, yr, yp, yn, ym, test, vdd):
     figures["residual_s"] = worst
     figures["window_us"] = max(figures[f"window_us_{n}"] for n in range(1, count + 1))
     figures["sd_after"] = sum(figures[f"sd_after_{n}"] for n in range(1, count + 1))
+    figures["sd_glitches"] = sum(figures[f"sd_glitches_{n}"] for n in range(1, count + 1))
     return figures, notes
 
 

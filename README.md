@@ -178,7 +178,11 @@ the following assert levels.
 | reltol=1e-4, xtrtol=7, 50 ps maximum step | 19.51 | 13.58 | 3.15 | 2969 |
 
 The benches read the assert level 0.25 dB above the 50 ps step, which the
-rows' margins cover.
+rows' margins cover. A slow crossing of the trip point stopped some runs at
+ss_cold and ff_hot with "Timestep too small", so the decks also set
+rshunt=1e15, 1e15 Ohm from every node to ground, after which the autozero
+bench ran through at every corner. The hold bench, with its 0.5 us maximum
+step, still stops at ss_cold, also with rshunt=1e13.
 
 ### 2.4 Clamp and kick
 
