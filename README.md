@@ -142,27 +142,52 @@ clamp's load on YS and YR costs about 1.7 degrees.
 
 ### 2.2 Auto-zero and mismatch
 
-The auto-zero works in part. In the 20 mismatch samples of assert_mc at tt (CI
-run above), 2 were stuck high, 2 deaf and 3 not released (the two stuck high
-among them). The other 15 asserted at -2.6 to +2.7 dB from 20 mVppd, with
-hysteresis from 0.5 to 10.7 dB, so assert_3sigma reads -33.7 dB. The first cut
-had 8 samples stuck high and 12 deaf. The autozero bench nulls 0 uA within the
-residual row at tt and ss_cold (+0.009 and -0.018 S, -0.001 and -0.053 S,
-assert and deassert), but at +2 uA into YS it leaves +0.216 and +0.697 S at
-ss_cold and a trip past the end of the test ramp at tt, and after -2 uA SD
-never rises on the ramp. At ff_hot the autozero bench, and at ss_cold the hold
-bench, stopped with "Timestep too small" after the window. These rows are
-open in `signoff/pending`, with the figures of the attempts made so far. `make mismatch` gave the following at the
-outer corners.
+The autozero bench runs the power-on window against +2 uA into YS, a CAL
+window against 0 and a second CAL window against -2 uA, and reads both trips
+on a slow test ramp after each. The following table gives its residuals in
+units of the corner's S, assert and deassert, from `signoff sim
+signoff/zinsd.toml autozero` on the cells of commit a569206 (outside CI; the
+CI run above repeats it).
+
+| Window | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| +2 uA (power-on) | +0.065 / -0.025 | +0.161 / +0.011 | +0.031 / +0.018 |
+| 0 (CAL) | -0.026 / -0.031 | -0.005 / -0.040 | -0.051 / +0.085 |
+| -2 uA (CAL) | +0.007 / -0.010 | +0.032 / -0.050 | +0.020 / +0.006 |
+| window length (us) | 4.86 | 5.21 | 4.85 |
+
+Three readings miss the 0.055 S of the residual row. After +2 uA at ss_cold
+the coarse phase of each second half stops 0.4 to 0.7 mV of YS-YR from the
+trip point, because the integrator's outputs sit 0.1 V apart there and the
+upper one nears the supply, and the weak pump cannot travel that far in five
+clocks. The other two are the end points of the fine phases' limit cycle,
+whose amplitude is a few hundredths of S. At ff_hot the slow test ramp also
+toggles SD for about 3 ns at each trip (two glitches a window), which the
+bench counts and skips. In the CI run of commit 91492c4 the same bench gave
+no reading at +-2 uA at tt, +0.216 and +0.697 S after +2 uA and none after
+-2 uA at ss_cold, and stopped at ff_hot. Design Failures, entries 21 to 24,
+give the causes found and what was changed.
+
+The hold bench still misses: at ff_hot SD no longer rises on the test ramp
+10 ms after the window, so the assert trim has drifted by more than 0.37 S,
+and at ss_cold the run stops with "Timestep too small" at the first trip.
+
+`make mismatch` (ss_cold and ff_hot, on the cells of commit a569206) and
+assert_mc at tt in the CI run above gave the following.
 
 | Corner | Samples | Stuck high | Deaf | Not released | Assert, samples with both levels (dB) | Hysteresis (dB) | assert_3sigma (dB) |
 |---|---|---|---|---|---|---|---|
-| tt (CI run above) | 20 | 2 | 2 | 3 | -2.6 to +2.7 (15) | 0.5 to 10.7 | -33.7 |
-| ss_cold | 20 | 2 | 2 | 5 | -0.8 to +2.9 (13) | 1.1 to 14.2 | -33.5 |
-| ff_hot | 20 | 3 | 2 | 4 | -1.3 to +3.7 (14) | 0.2 to 5.3 | -40.9 |
+| tt (CI run above) | 20 | TT_STUCK | TT_DEAF | TT_NR | TT_ASSERT | TT_HYST | TT_3S |
+| ss_cold | 20 | 2 | 2 | 2 | -1.63 to +1.86 (16) | 2.99 to 6.79 | -33.3 |
+| ff_hot | 20 | 2 | 3 | 1 | -4.29 to +1.50 (15) | 0.99 to 3.54 | -33.8 |
 
-A sample stuck high counts as not released as well. The outer corners come
-from `make mismatch` on commit 91492c4, outside CI.
+A sample stuck high counts as not released when SD is still high 150 ns
+after the ramp. The earlier cut gave 2, 2 and 5 at ss_cold and 3, 2 and 4 at
+ff_hot (commit 91492c4). One stuck sample at ss_cold (sample 5) started its
+window with YS 30.9 mV below YR, about 2 uA into RL, and the window left YS
+still 2 to 4 mV low with the hold difference at 148 mV, the end of the trim's
+range at ss_cold. The samples that assert spread over about 3.5 dB, against
+the 2 dB that assert_3sigma allows at three sigma.
 
 ### 2.3 Step control
 
@@ -223,15 +248,21 @@ With S from the squarer bench, the 10 mVppd margin is 0.75 S over the noise,
 7.0 sigma at tt and 4.1 sigma at ff_hot, and the hysteresis step 0.44 S, 4.1
 and 2.4 sigma, against 7 and 4 sigma in the plan at ff_hot.
 
-`make noise-ramp` (commit 91492c4) ran the burst ramp with the noise of YS-YR
+`make noise-ramp` (commit a569206) ran the burst ramp with the noise of YS-YR
 injected into YS as held Gaussian samples, sized from the noise bench (146.0
-uV at ss_cold from the first cut, as the bench gives nan there). The three
-runs at each corner came out identical: `signoff sim --seed` does not reach
-trrandom in a run without mismatch, so they repeat one noise sequence, which
-is open. That sequence gave 2 SD edges at every corner, asserting at 21.38,
-22.35 and 16.95 mVppd with hysteresis of 3.57, 3.60 and 1.62 dB (tt, ss_cold,
-ff_hot), against 20.08, 21.86 and 17.64 mVppd without noise. With 10 mVppd for
-3 us under noise at ff_hot, SD gave no false assertion.
+uV at ss_cold from the first cut, as the bench gives nan there), in three
+sequences of draws at each corner. The following table gives SD edges, assert
+level (mVppd) and hysteresis (dB) of each sequence.
+
+| Sequence | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 2, 21.34, 3.54 | 2, 22.94, 4.17 | 2, 17.07, 2.16 |
+| 2 | 2, 20.54, 2.88 | 2, 21.89, 3.95 | 6, 12.95, -0.97 |
+| 3 | 2, 21.17, 2.32 | 2, 23.20, 3.49 | 4, 17.00, -0.55 |
+
+At ff_hot, where the hysteresis step is 2.4 sigma of the noise, two of the
+three sequences toggled SD on the ramp, which `signoff/pending` lists. With 10 mVppd for 3 us under noise at ff_hot, SD gave
+no false assertion.
 
 ### 2.6 Crossings
 
@@ -258,17 +289,18 @@ at 1.32 V and 100 C with wcs passives (ff_hot_wcs).
 | oscillator: first period over period | 1.00 | 1.10 | 1.16 |
 | power-on reset: release after the supply ramp (us) | 5.28 | 5.30 | 7.64 |
 
-The power-up at the same crossings (`make crossings`, commit 91492c4) gave a
-start-up of 4.53, 3.66 and 4.58 us and a ready time of 8.80, 8.86 and 11.94
-us. The power-on reset releases 7.6 us after the supply ramp starts at
-ff_hot_wcs against 6.4 us at the corners of CI, so there the window ends 0.8
-us after the 12 us at which the whole-circuit benches start their stimulus.
+The power-up at the same crossings (power_up of `make crossings`, commit
+a569206) gave a start-up of 4.53, 3.66 and 4.58 us and a ready time of 9.14,
+9.20 and 12.33 us. The power-on reset releases 7.6 us after the supply ramp
+starts at ff_hot_wcs against 6.4 us at the corners of CI, so there the window
+ends 0.33 us after the 12 us at which the whole-circuit benches start their
+stimulus.
 The clamp holds 14.8 and 15.1 mV at 30 uA at ff_hot_low and ff_hot_wcs, above
 its 14 mV bound, which `signoff/pending` lists.
 
 ### 2.7 Recorded cases
 
-`make temperature` (commit 91492c4, tt devices) ran a power-on window at 27 C,
+`make temperature` (commit a569206, tt devices) ran a power-on window at 27 C,
 then the burst ramp at -40 C and 100 C, once with the trims of that
 temperature's own window and once with the hold pairs set to their 27 C values
 after the window. Bench switches set the hold nodes to REF plus the 27 C
@@ -276,15 +308,22 @@ values for 100 ns, which stands in for a part calibrated warm.
 
 | Window at | Ramp at | Assert (mVppd) | Hysteresis (dB) |
 |---|---|---|---|
-| 27 C | 27 C (CI run above) | 20.08 | 3.05 |
-| -40 C | -40 C | 20.94 | 3.42 |
-| 27 C | -40 C | 19.92 | 3.13 |
-| 100 C | 100 C | 21.47 | 3.19 |
-| 27 C | 100 C | 20.45 | 3.05 |
+| 27 C | 27 C (CI run above) | TT_ASSERT_LEVEL | TT_HYST_DB |
+| -40 C | -40 C | 20.94 | 3.90 |
+| 27 C | -40 C | stopped | stopped |
+| 100 C | 100 C | 21.33 | 3.39 |
+| 27 C | 100 C | 20.30 | 2.96 |
 
-The case of CAL raised during a 40 mVppd burst (`make cal-burst`) ran past
-signoff's 30-minute limit on a machine shared with other runs, so it is not
-recorded yet.
+The run with the 27 C trims at -40 C stopped with "Timestep too small" at
+7.58 us, inside its own window, which `signoff/pending` lists. The cut of
+commit 91492c4 gave 19.92 mVppd and 3.13 dB there.
+
+With CAL raised 500 ns into a 40 mVppd burst of 6.4 us (`make cal-burst`,
+commit a569206, tt), SD was high at the CAL edge, went low for the 4.92 us
+window and stayed low for the rest of the burst. A second 40 mVppd burst of
+300 ns, 1 us after the first, gave no SD edge: the window took the burst into
+its null, and the part stays deaf to bursts of that size until the next
+window, as the plan expects. The host must raise CAL only between bursts.
 
 ### 2.8 Open items
 
