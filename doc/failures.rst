@@ -401,3 +401,20 @@ few ns. The burst ramp crosses about ten times faster and gives two edges.
 Fix: open in the circuit. The bench now treats SD edges closer than 50 ns
 as one trip, reads YS-YR 5 ns ahead of each edge, before the steering acts,
 and prints the glitches it skipped, which `signoff/pending` lists.
+
+25. Hold switches that leak at ff_hot
+=====================================
+
+After a +2 uA window at ff_hot the assert trim moves by more than 0.37 S in
+10 ms, so SD no longer rises on the hold bench's second test ramp (CI run of
+commit b514bbd). A block deck of the first cut gave 0.48 S.
+
+Cause: the hold switches are hv pMOS with the n-well on the bus side. Off,
+they leak 2 to 4.5 pA per volt of hold-to-bus difference at 100 C, and the
+bus is parked at REF while the hold pair sits up to 0.05 V either side.
+
+Fix: open. A trial cut kept outside the project put the hold pairs on hv
+nMOS switches whose gates a doubler clocked by CLK lifts to about twice the
+supply. It held the trims within 0.001 S over 10 ms at ff_hot and ss_cold,
+but it doubled the time points of every window and needed trtol=1 to avoid
+"Timestep too small", so it was not taken.

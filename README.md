@@ -87,73 +87,68 @@ Every figure below is of the schematic: no block is drawn or extracted yet.
 ### 2.1 Rows of the specification
 
 The rows come from `signoff run signoff/zinsd.toml` inside `.ci/run` on a
-clean clone of commit 91492c4 (ends SIGNOFF OPEN; wall time 36.6 minutes and
-192.5 minutes of processor time on eight cores, which other simulations shared
-for the first half of the run). The CI run of commit 478bad8, alone on the
-machine and with the same benches but for a shorter 1 Vppd burst and the
-ripple starting 0.3 us earlier, took 25.8 minutes and 176.4 minutes of
-processor time. Every whole-circuit bench runs the power-on window first and
-starts its stimulus at 12 us, after the window has released at every corner.
+clean clone of commit b514bbd, alone on the machine (ends SIGNOFF OPEN; wall
+time 24.4 minutes and 170.7 minutes of processor time on eight cores). Every
+whole-circuit bench runs the power-on window first and starts its stimulus at
+12 us, after the window has released at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| assert_level (mVppd) | 15 to 27 | 20.08 | 21.86 | 17.64 | met |
-| hysteresis (dB) | 1.5 to 4.5 | 3.05 | 3.31 | 2.10 | met |
-| assert_time (ns) | at most 60 | 18.0 | 24.5 | 13.5 | met |
-| deassert_time (ns) | at most 120 | 68.8 | 89.1 | 49.9 | met |
+| assert_level (mVppd) | 15 to 27 | 20.00 | 22.40 | 18.29 | met |
+| hysteresis (dB) | 1.5 to 4.5 | 2.97 | 3.96 | 1.99 | met |
+| assert_time (ns) | at most 60 | 17.9 | 25.2 | 13.9 | met |
+| deassert_time (ns) | at most 120 | 68.6 | 93.4 | 47.6 | met |
 | ripple_quiet (SD rising edges) | 0 | 0 | 0 | 0 | met |
 | copy_error (%, sigma of 40 seeds, tt) | at most 0.8 | 0.184 | | | met |
-| supply_current (uA, tt) | at most 400 | 303.0 | (276.7) | (333.7) | met |
+| supply_current (uA, tt) | at most 400 | 302.9 | (276.6) | (333.4) | met |
 | detect_typical, detect (SD edges) | 2 | 2 | 2 | 2 | met |
 | comparator_stable (uV) | at most 20 | 1.56 | 3.02 | 0.68 | met |
 | start_up (us) | at most 5 | 4.14 | 3.67 | 4.57 | met |
-| deassert_large (ns, 1 Vppd burst of 300 ns, project row) | at most 120 | 21.4 | 77.1 | 15.1 | met |
-| autozero_residual (S, project row) | at most 0.055 | no trip at +-2 uA | 0.697 | run stopped | missed, pending |
-| autozero_phase_margin (deg, project row) | at least 60 | 72.04 | 67.69 | 79.32 | met |
-| hold_droop (S, ff_hot and ss_cold, project row) | at most 0.02 | | run stopped | no trip | missed, pending |
-| assert_3sigma (dB, stretch, 20 seeds, tt) | -1 to 1 | -33.7 (3 sigma) | | | missed |
+| deassert_large (ns, 1 Vppd burst of 300 ns, project row) | at most 120 | 21.5 | 77.8 | 15.1 | met |
+| autozero_residual (S, project row) | at most 0.055 | 0.068 | 0.159 | 0.097 | missed, pending |
+| autozero_phase_margin (deg, project row) | at least 60 | 70.35 | 65.14 | 78.79 | met |
+| hold_droop (S, ff_hot and ss_cold, project row) | at most 0.02 | | run stopped | no trip after 10 ms | missed, pending |
+| assert_3sigma (dB, stretch, 20 seeds, tt) | -1 to 1 | -23.6 (3 sigma) | | | missed |
 | model_agreement (dB) | at most 1 | | | | not built, pending |
 | budget_agreement (goal) | 0.7 to 1.3 | | | | not built, pending |
 
 The supply current in brackets is printed by burst_timing at the other corners
 but judged at tt only. power_up also prints the ready time, from the supply at
-90% to the end of the power-on window: 10.14, 10.41 and 10.10 us at tt,
+90% to the end of the power-on window: 10.49, 10.79 and 10.45 us at tt,
 ss_cold and ff_hot. A second 40 mVppd burst 200 ns after the first asserts in
-18.2, 25.1 and 13.5 ns, against 18.0, 24.5 and 13.5 ns for the first.
+18.1, 25.9 and 13.9 ns, against 17.9, 25.2 and 13.9 ns for the first.
 
-The phase margin is not from the CI run above. It comes from `signoff sim
-signoff/zinsd.toml autozero_loop` at each corner, on the cells of commit
-3b6155a. The bench breaks the coarse loop at the trim transconductor's gates
-and takes the smallest margin of the four coarse phases of a window (assert
-and deassert half, spare pair in and out), which lie within 1.8 degrees of
-each other at every corner. The following table gives the figures of the
-phase with the least margin.
+The autozero_loop bench breaks the coarse loop at the trim transconductor's
+gates and takes the smallest margin of the four coarse phases of a window
+(assert and deassert half, spare pair in and out), which lie within 1.8
+degrees of each other at every corner. The following table gives the figures
+of the phase with the least margin, from the CI run above.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| phase margin (deg) | 72.04 | 67.69 | 79.32 |
-| unity-gain frequency (kHz) | 798.5 | 780.1 | 611.1 |
-| gain margin (dB) | 18.77 | 17.16 | 22.39 |
+| phase margin (deg) | 70.35 | 65.14 | 78.79 |
+| unity-gain frequency (kHz) | 1110 | 1067 | 839 |
+| gain margin (dB) | 18.43 | 16.97 | 21.87 |
 
-A two-step deck kept outside the project, written before sd_clamp existed,
-gave 73.82 degrees at tt for the assert half with the spare pair in on the
-same cells. The bench's own deck with sd_clamp removed gave 73.73, so the
-clamp's load on YS and YR costs about 1.7 degrees.
+On the cells of commit 3b6155a, with 28 RL units of integrator degeneration,
+the same bench gave 67.69 degrees at 780 kHz at ss_cold. A two-step deck kept
+outside the project, written before sd_clamp existed, gave 73.82 degrees at
+tt for the assert half with the spare pair in on those cells, and the bench's
+own deck with sd_clamp removed gave 73.73, so the clamp's load on YS and YR
+costs about 1.7 degrees.
 
 ### 2.2 Auto-zero and mismatch
 
 The autozero bench runs the power-on window against +2 uA into YS, a CAL
 window against 0 and a second CAL window against -2 uA, and reads both trips
 on a slow test ramp after each. The following table gives its residuals in
-units of the corner's S, assert and deassert, from `signoff sim
-signoff/zinsd.toml autozero` on the cells of commit a569206 (outside CI; the
-CI run above repeats it).
+units of the corner's S, assert and deassert, from the CI run above.
 
 | Window | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| +2 uA (power-on) | +0.065 / -0.025 | +0.161 / +0.011 | +0.031 / +0.018 |
-| 0 (CAL) | -0.026 / -0.031 | -0.005 / -0.040 | -0.051 / +0.085 |
-| -2 uA (CAL) | +0.007 / -0.010 | +0.032 / -0.050 | +0.020 / +0.006 |
+| +2 uA (power-on) | +0.068 / -0.028 | +0.159 / +0.012 | +0.016 / +0.022 |
+| 0 (CAL) | -0.025 / -0.030 | -0.001 / -0.038 | -0.006 / -0.097 |
+| -2 uA (CAL) | +0.009 / -0.011 | +0.032 / -0.051 | +0.020 / +0.008 |
 | window length (us) | 4.86 | 5.21 | 4.85 |
 
 Three readings miss the 0.055 S of the residual row. After +2 uA at ss_cold
@@ -169,24 +164,25 @@ no reading at +-2 uA at tt, +0.216 and +0.697 S after +2 uA and none after
 give the causes found and what was changed.
 
 The hold bench still misses: at ff_hot SD no longer rises on the test ramp
-10 ms after the window, so the assert trim has drifted by more than 0.37 S,
-and at ss_cold the run stops with "Timestep too small" at the first trip.
+10 ms after the window, so the assert trim has drifted by more than 0.37 S
+(Design Failures, entry 25), and at ss_cold the run stops with "Timestep too
+small" at the first trip.
 
 `make mismatch` (ss_cold and ff_hot, on the cells of commit a569206) and
 assert_mc at tt in the CI run above gave the following.
 
 | Corner | Samples | Stuck high | Deaf | Not released | Assert, samples with both levels (dB) | Hysteresis (dB) | assert_3sigma (dB) |
 |---|---|---|---|---|---|---|---|
-| tt (CI run above) | 20 | TT_STUCK | TT_DEAF | TT_NR | TT_ASSERT | TT_HYST | TT_3S |
+| tt (CI run above) | 20 | 1 | 2 | 1 | -2.06 to +0.90 (17) | 2.99 to 6.23 | -23.6 |
 | ss_cold | 20 | 2 | 2 | 2 | -1.63 to +1.86 (16) | 2.99 to 6.79 | -33.3 |
 | ff_hot | 20 | 2 | 3 | 1 | -4.29 to +1.50 (15) | 0.99 to 3.54 | -33.8 |
 
 A sample stuck high counts as not released when SD is still high 150 ns
-after the ramp. The earlier cut gave 2, 2 and 5 at ss_cold and 3, 2 and 4 at
-ff_hot (commit 91492c4). One stuck sample at ss_cold (sample 5) started its
+after the ramp. The earlier cut gave 2, 2 and 3 at tt, 2, 2 and 5 at ss_cold
+and 3, 2 and 4 at ff_hot (commit 91492c4). One stuck sample at ss_cold (sample 5) started its
 window with YS 30.9 mV below YR, about 2 uA into RL, and the window left YS
 still 2 to 4 mV low with the hold difference at 148 mV, the end of the trim's
-range at ss_cold. The samples that assert spread over about 3.5 dB, against
+range at ss_cold. The samples that assert spread over 3.0 to 5.8 dB, against
 the 2 dB that assert_3sigma allows at three sigma.
 
 ### 2.3 Step control
@@ -207,7 +203,10 @@ rows' margins cover. A slow crossing of the trip point stopped some runs at
 ss_cold and ff_hot with "Timestep too small", so the decks also set
 rshunt=1e15, 1e15 Ohm from every node to ground, after which the autozero
 bench ran through at every corner. The hold bench, with its 0.5 us maximum
-step, still stops at ss_cold, also with rshunt=1e13.
+step, still stops at ss_cold, also with rshunt=1e13. The decks use the KLU
+solver, which took 12% less processor time than the default one on the
+power-up deck at tt (commit 2b956ac, 110.6 against 125.0 s) and gave the same
+start-up and ready times to four digits.
 
 ### 2.4 Clamp and kick
 
@@ -308,7 +307,7 @@ values for 100 ns, which stands in for a part calibrated warm.
 
 | Window at | Ramp at | Assert (mVppd) | Hysteresis (dB) |
 |---|---|---|---|
-| 27 C | 27 C (CI run above) | TT_ASSERT_LEVEL | TT_HYST_DB |
+| 27 C | 27 C (CI run above) | 20.00 | 2.97 |
 | -40 C | -40 C | 20.94 | 3.90 |
 | 27 C | -40 C | stopped | stopped |
 | 100 C | 100 C | 21.33 | 3.39 |
