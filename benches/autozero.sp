@@ -12,10 +12,6 @@ ZINSD auto-zero windows against +2, 0 and -2 uA into YS, residual at both thresh
 .param t1 = {t_ready}
 .param t2 = {t_ready + 12.8u}
 .param t3 = {t_ready + 25.6u}
-* The ramp follows S over RL, which is about 2.3 times as large at ss_cold
-* as at ff_hot, so its levels are scaled by corner (0.75 at 1.32 V, 1.35
-* at 1.08 V) to keep both trips inside the slow part.
-.param ks = {vdd < 1.1 ? 1.35 : (vdd > 1.3 ? 0.75 : 1)}
 Vrip   RIPPLE 0  0
 Venv   ENV    0  0
 Voff   OFFSET 0  pwl(0 2 {t2-6.3u} 2 {t2-6.299u} 0 {t3-6.3u} 0 {t3-6.299u} -2)

@@ -9,10 +9,6 @@ ZINSD auto-zero power-on window of one mismatch sample, residual at both thresho
 * bench's own, so the sample's mismatch is all the window meets. The
 * reference squarers carry their own mismatch, about 2% of S.
 .param t1 = {t_ready}
-* The ramp follows S over RL, which is about 2.3 times as large at ss_cold
-* as at ff_hot, so its levels are scaled by corner (0.75 at 1.32 V, 1.35
-* at 1.08 V) to keep both trips inside the slow part.
-.param ks = {vdd < 1.1 ? 1.35 : (vdd > 1.3 ? 0.75 : 1)}
 Vrip   RIPPLE 0  0
 Venv   ENV    0  0
 Voff   OFFSET 0  0

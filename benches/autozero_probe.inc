@@ -7,6 +7,11 @@
 Boff   0    xdut.ys  i = 1u*v(OFFSET)
 Btest  xdut.ys 0     i = 100n*v(TEST)
 
+* TEST ramps follow S over RL, which is about 2.3 times as large at ss_cold
+* as at ff_hot, so the decks scale their levels by ks (0.75 at 1.32 V, 1.35
+* at 1.08 V) to keep both trips inside the slow part.
+.param ks = {vdd < 1.1 ? 1.35 : (vdd > 1.3 ? 0.75 : 1)}
+
 * ------------------------------------------------------------------------------
 * Reference squarers
 * ------------------------------------------------------------------------------

@@ -10,10 +10,6 @@ ZINSD hold of the auto-zero trims for 10 ms after a window, +2 uA into YS
 * reads both trips right after the window and again 10 ms later.
 .param t1 = {t_ready}
 .param t2 = {t_ready + 10m}
-* The ramp follows S over RL, which is about 2.3 times as large at ss_cold
-* as at ff_hot, so its levels are scaled by corner (0.75 at 1.32 V, 1.35
-* at 1.08 V) to keep both trips inside the slow part.
-.param ks = {vdd < 1.1 ? 1.35 : (vdd > 1.3 ? 0.75 : 1)}
 Vrip   RIPPLE 0  0
 Venv   ENV    0  0
 Voff   OFFSET 0  2
