@@ -433,13 +433,14 @@ XNRE   NRE   FN    VSS   VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * pump devices
 * The first fine phase of each threshold travels the conversion offset, so
-* it runs a strong set that starts at 240 nA a side and decays. Every fine phase also runs a
-* fixed weak set of about 4 nA a side, doubled while the spare pair is
-* joined, which is what is left at the end: a dither of a few hundredths
-* of S. The memories put every later coarse phase close to the trip point,
-* so the weak set has little to travel. The decision switches sit in
-* the sources. A drain switch on PUP or PUN put 0.25 fC on the bus at every
-* decision, which kept a limit cycle of 0.03 S going at ff_hot.
+* it runs a strong set that starts at 240 nA a side and decays. Every fine
+* phase also runs a fixed weak set of about 4 nA a side, doubled while the
+* spare pair is joined, which is what is left at the end: a dither of a few
+* hundredths of S. The memories put every later coarse phase near the trip
+* point, but after +-2 uA at ss_cold a second half starts 0.2 to 0.4 S
+* away, more than the weak set travels in five clocks. The decision switches
+* sit in the sources. A drain switch on PUP or PUN put 0.25 fC on the bus at
+* every decision, which kept a limit cycle of 0.03 S going at ff_hot.
 XIB2   VNS   IREF  VDD   VDD sg13_lv_pmos w=0.4u l=10u       ; one IREF unit
 XNDS   VNS   VNS   VSS   VSS sg13_lv_nmos w=4u l=4u           ; 0.1 uA, the weak set is a 1/27 copy
 XNPA   PUP   VNS   SA1   VSS sg13_lv_nmos w=0.15u l=4u       ; weak set, 4 nA
