@@ -28,7 +28,7 @@ Bfall  FALL   0  v = v(sd) < 0.5*v(supr) ? 1 : 0
 .control
 save v(sd) v(env) v(xdut.blank) v(supr) v(rise) v(fall)
 stop when v(rise) > 0.5
-tran 3n 16.401u 0 uic
+tran 3n 17.401u 0 uic
 
 * SD high: run on until it falls or the record ends; SD low at the top: deaf
 let last = length(time) - 1

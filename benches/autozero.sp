@@ -24,7 +24,7 @@ Vtest  TEST   0  pwl(0 0
 
 .control
 save v(sd) v(xdut.blank) v(cal) v(xdut.por) v(xdut.ys) v(xdut.yr) v(yp) v(yn) v(ym) v(test) v(offset)
-tran 3n 44.2u 0 uic
+tran 3n 45.2u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

@@ -18,7 +18,7 @@ Vtest  TEST   0  pwl(0 0
 
 .control
 save v(sd) v(xdut.blank) v(cal) v(xdut.por) v(xdut.ys) v(xdut.yr) v(yp) v(yn) v(ym) v(test)
-tran 3n 18.6u 0 uic
+tran 3n 19.6u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

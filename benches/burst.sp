@@ -12,7 +12,7 @@ Venv   ENV    0  pwl(0 0 {t_ready} 0 {t_ready+1n} 8m {t_ready+300n} 8m
 
 .control
 save v(sd) v(env) v(xdut.blank)
-tran 3n 16.4u 0 uic
+tran 3n 17.4u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

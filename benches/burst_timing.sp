@@ -14,7 +14,7 @@ Venv   ENV    0  pwl(0 0 {t_ready+100n} 0 {t_ready+101n} 40m {t_ready+400n} 40m 
 
 .control
 save v(sd) v(env) i(vramp) v(xdut.blank)
-tran 3n 14.3u 0 uic
+tran 3n 15.3u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

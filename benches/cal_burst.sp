@@ -16,7 +16,7 @@ Vcal   CALIN  0  pwl(0 0 {t_ready+600n} 0 {t_ready+601n} 1 {t_ready+700n} 1
 
 .control
 save v(sd) v(env) v(cal) v(xdut.blank)
-tran 3n 20.8u 0 uic
+tran 3n 21.8u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

@@ -25,7 +25,7 @@ Vtest  TEST   0  pwl(0 0
 
 .control
 save v(sd) v(xdut.blank) v(cal) v(xdut.por) v(xdut.ys) v(xdut.yr) v(yp) v(yn) v(ym) v(test)
-tran 3n 10.0186m 0 0.5u uic
+tran 3n 10.0196m 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

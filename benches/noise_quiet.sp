@@ -11,7 +11,7 @@ Venv   ENV    0  pwl(0 0 {t_ready} 0 {t_ready+1n} 10m)
 
 .control
 save v(sd) v(env) v(xdut.blank)
-tran 3n 15.0u 0 uic
+tran 3n 16.0u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

@@ -10,7 +10,7 @@ Venv   ENV    0  0
 
 .control
 save v(sd) v(vdd) v(xdut.thp) v(xdut.thn) v(xdut.blank) v(xdut.run)
-tran 3n 14u 0 uic
+tran 3n 15u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

@@ -14,7 +14,7 @@ Venv   ENV    0  pwl(0 0 {t_ready} 0 {t_ready+1n} 10m)
 
 .control
 save v(sd) v(vdd) v(env) v(xdut.blank)
-tran 3n 13u 0 uic
+tran 3n 14u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

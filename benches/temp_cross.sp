@@ -29,7 +29,7 @@ Venv   ENV    0  pwl(0 0 {t_ready+200n} 0 {t_ready+201n} 8m {t_ready+500n} 8m
 
 .control
 save v(sd) v(env) v(xdut.blank)
-tran 3n 16.6u 0 uic
+tran 3n 17.6u 0 uic
 set wr_singlescale
 set wr_vecnames
 let sd = v(sd)

@@ -10,7 +10,7 @@ Venv   ENV    0  0
 
 .control
 save v(xdut.hap) v(xdut.han) v(xdut.hdp) v(xdut.hdn) v(xdut.ref) v(xdut.blank)
-tran 3n 12.2u 0 uic
+tran 3n 13.2u 0 uic
 let last = length(time) - 1
 let hap_rel = v(xdut.hap)[last] - v(xdut.ref)[last]
 let han_rel = v(xdut.han)[last] - v(xdut.ref)[last]

@@ -6,7 +6,12 @@
 * ENV (input envelope in volts peak-to-peak differential) and CALIN (CAL, 0
 * or 1). Stimulus starts at t_ready, after the power-on window has released
 * at every corner.
-.param t_ready = 12u
+*
+* The power-on reset released at 6.5 us at ss_cold and up to about 6.9 us in
+* mismatch samples at tt, and the window lasts 54 clocks, 5.52 us at ss_cold
+* with the 1 fF below, so 12 us no longer left room (autozero at ss_cold
+* released at 12.02 us).
+.param t_ready = 13u
 
 * ngspice cuts trtol to 1 once XSPICE devices are present, which halves the
 * time step on a 1 GHz input. xtrtol gives part of it back, and the looser
@@ -16,9 +21,21 @@
 * at ss_cold and ff_hot. 1e15 Ohm from every node to ground lets them run
 * through. It adds 1 fA per volt, a few uV of hold difference in 10 ms.
 *
+* With the 8 uA trim tails the autozero deck stopped the same way at tt,
+* once on the first test ramp's trip and once where the bench removes its
+* 2 uA offset in 1 ns, and one mismatch sample of assert_mc stopped inside
+* its window even with 0.1 fF or 0.3 fF. 1 fF from every node to ground, about
+* the least wire a drawn net carries, lets them run through. It slows the
+* window clock by about 6% (5.52 against 5.21 us at ss_cold), whose small
+* logic nodes carry a few fF, and leaves the filter, hold and comparator
+* nodes of tens of fF to pF alone. That sample then asserted at 0.71 dB,
+* against 0.68 dB with rshunt=1e12, 0.53 dB with xtrtol=2 and 0.75 dB with
+* reltol=1e-4, which marks how far a step-control choice moves one reading;
+* reltol=1e-4 also ran through but took 24% more time points.
+*
 * KLU takes about 12% less processor time than the default solver on these
 * decks and gave the same power-up figures to four digits.
-.options reltol=2e-4 xtrtol=3 rshunt=1e15 klu
+.options reltol=2e-4 xtrtol=3 rshunt=1e15 cshunt=1e-15 klu
 
 * ------------------------------------------------------------------------------
 * Supply from zero through 1 Ohm, 10 pF at the pin

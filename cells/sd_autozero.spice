@@ -120,11 +120,9 @@ XDON2  DOX   DDL   VSS   VSS sg13_lv_nmos w=1.2u l=0.13u
 XDOP1  DONB  DREQ  VDD   VDD sg13_lv_pmos w=1.2u l=0.13u
 XDOP2  DONB  DDL   VDD   VDD sg13_lv_pmos w=1.2u l=0.13u
 
-* park request, reset or outside the window
-XPRN1  PREQ  RSB   PRX   VSS sg13_lv_nmos w=0.6u l=0.13u     ; NAND of RSB and WIN
-XPRN2  PRX   WIN   VSS   VSS sg13_lv_nmos w=0.6u l=0.13u
+* park at REF request, the reset
+XPRN1  PREQ  RSB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u     ; inverter of RSB
 XPRP1  PREQ  RSB   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
-XPRP2  PREQ  WIN   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 XPDN1  PDS   PREQ  VSS   VSS sg13_lv_nmos w=0.3u l=2u
 XPDP1  PDS   PREQ  VDD   VDD sg13_lv_pmos w=0.3u l=2u
 XCPD   PDS   VSS   cap_cmim w=5u l=5u
@@ -134,6 +132,17 @@ XPON1  PONB  PREQ  POX   VSS sg13_lv_nmos w=0.6u l=0.13u
 XPON2  POX   PDL   VSS   VSS sg13_lv_nmos w=0.6u l=0.13u
 XPOP1  PONB  PREQ  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 XPOP2  PONB  PDL   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* park at the keepers request, outside the window
+XQDN1  QDS   WINB  VSS   VSS sg13_lv_nmos w=0.3u l=2u        ; as XPDN1
+XQDP1  QDS   WINB  VDD   VDD sg13_lv_pmos w=0.3u l=2u
+XCQD   QDS   VSS   cap_cmim w=5u l=5u
+XQDN2  QDL   QDS   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u
+XQDP2  QDL   QDS   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
+XQON1  QONB  WINB  QOX   VSS sg13_lv_nmos w=0.6u l=0.13u
+XQON2  QOX   QDL   VSS   VSS sg13_lv_nmos w=0.6u l=0.13u
+XQOP1  QONB  WINB  VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
+XQOP2  QONB  QDL   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * spare join, so the fine switch opens before the average starts
 XSDN1  SDS   SP    VSS   VSS sg13_lv_nmos w=0.3u l=2u
@@ -172,9 +181,9 @@ XNNNP  THP   BNB   BIASN VDD sg13_lv_pmos w=1u   l=0.13u
 * capacitor, and REF noise and ripple reach both sides alike.
 *
 * The hold, spare and bus switches are hv pMOS with the n-well on the bus
-* side. The bus is parked at REF outside a window, so a hold node sees a
-* junction within the trim swing of zero bias and a channel whose gate is
-* VDD-REF past its source. No body effect is left either, which keeps the
+* side. Outside a window the bus follows the hold nodes (bus keepers below),
+* so a hold node sees a junction within a few mV of zero bias and a channel
+* whose gate is about VDD-REF past its source. No body effect is left either, which keeps the
 * switch on down to 0.46 V at ff_hot and 0.72 V at ss_cold, the low end of
 * the trim range, where an hv nMOS or a VDD-well pMOS is off.
 *
@@ -184,39 +193,66 @@ XNNNP  THP   BNB   BIASN VDD sg13_lv_pmos w=1u   l=0.13u
 * a dummy's channel would triple it.
 
 * assert pair
-XCHAP  HAP   REF   cap_cmim w=37u l=37u                      ; 2 pF
-XCHAN  HAN   REF   cap_cmim w=37u l=37u
-XSAP   HAP   AONB  BUSP  BUSP sg13_hv_pmos w=4u l=0.4u       ; 0.06% of a bus swing reaches the hold node
-XSAN   HAN   AONB  BUSN  BUSN sg13_hv_pmos w=4u l=0.4u
+XCHAP  HAP   REF   cap_cmim w=52u l=52u                      ; 4 pF, 45 uV rms of kT/C in the difference, about 0.05 S at tt
+XCHAN  HAN   REF   cap_cmim w=52u l=52u
+XSAP   HAP   AONB  BUSP  BUSP sg13_hv_pmos w=8u l=0.4u       ; 0.06% of a bus swing reaches the hold node, 35 ns of averaging at tt
+XSAN   HAN   AONB  BUSN  BUSN sg13_hv_pmos w=8u l=0.4u
 
 * deassert pair
-XCHDP  HDP   REF   cap_cmim w=37u l=37u                       ; as XCHAP
-XCHDN  HDN   REF   cap_cmim w=37u l=37u
-XSDP   HDP   DONB  BUSP  BUSP sg13_hv_pmos w=4u l=0.4u        ; as XSAP
-XSDN   HDN   DONB  BUSN  BUSN sg13_hv_pmos w=4u l=0.4u
+XCHDP  HDP   REF   cap_cmim w=52u l=52u                       ; as XCHAP
+XCHDN  HDN   REF   cap_cmim w=52u l=52u
+XSDP   HDP   DONB  BUSP  BUSP sg13_hv_pmos w=8u l=0.4u        ; as XSAP
+XSDN   HDN   DONB  BUSN  BUSN sg13_hv_pmos w=8u l=0.4u
 
 * spare pair
-XCSPP  SPP   REF   cap_cmim w=37u l=37u                       ; as XCHAP
-XCSPN  SPN   REF   cap_cmim w=37u l=37u
-XSSP   SPP   SONB  BUSP  BUSP sg13_hv_pmos w=4u l=0.4u        ; as XSAP
-XSSN   SPN   SONB  BUSN  BUSN sg13_hv_pmos w=4u l=0.4u
+XCSPP  SPP   REF   cap_cmim w=52u l=52u                       ; as XCHAP
+XCSPN  SPN   REF   cap_cmim w=52u l=52u
+XSSP   SPP   SONB  BUSP  BUSP sg13_hv_pmos w=8u l=0.4u        ; as XSAP
+XSSN   SPN   SONB  BUSN  BUSN sg13_hv_pmos w=8u l=0.4u
 
 * spare load
 * In the second half the selected pair carries the bus and its trim pair's
 * gates while the spare pair holds the first half, so the average leaned
-* 0.6% of the difference between the halves toward the second. A copy of
-* the trim pair, biased only during a window, gives the spare pair the same
-* gate load at every corner and leaves about 0.35%.
-XGSP   VDD   SPP   GSP   VSS sg13_hv_nmos w=40u l=0.5u       ; as the trim devices
-XGSN   VDD   SPN   GSN   VSS sg13_hv_nmos w=40u l=0.5u
-XRGP1  GSP   GT    VSS rhigh w=1u l=8u                        ; RL unit, as the trim legs
-XRGN1  GSN   GT    VSS rhigh w=1u l=8u
-XGT    GT    NB    GTE   VSS sg13_lv_nmos w=6u l=1u ng=3     ; three NB units, as the trim tail
-XGTE   GTE   WIN   VSS   VSS sg13_lv_nmos w=2u l=0.13u        ; wide, a few mV at 3 uA
+* toward the second. A copy of the trim pair, biased only during a window,
+* gives the spare pair the same gate load at every corner.
+*
+* The average itself is charge shared through two switches. With 4u
+* switches and one clock it ended 11% of the way short at 2 pF and 27% at
+* 4 pF, so the spare phase lasts three clocks and the switches are 8u,
+* which leaves well under 0.1% (mismatch samples at tt, read node by node).
+XGSP   VDD   SPP   GSP   VSS sg13_hv_nmos w=104u l=0.5u ng=4 ; as the trim devices
+XGSN   VDD   SPN   GSN   VSS sg13_hv_nmos w=104u l=0.5u ng=4
+XRGP1  GSP   GT    VSS rhigh w=2u l=6u                        ; RD, as the trim legs
+XRGN1  GSN   GT    VSS rhigh w=2u l=6u
+XGT    GT    NB    GTE   VSS sg13_lv_nmos w=16u l=1u ng=8    ; eight NB units, as the trim tail
+XGTE   GTE   WIN   VSS   VSS sg13_lv_nmos w=5u l=0.13u        ; wide, a few mV at 8 uA
 
-* bus park and reset
+* bus park at REF for the reset
 XPKP   BUSP  PONB  REF   REF  sg13_hv_pmos w=4u  l=0.4u      ; small, every bus junction weighs the average
 XPKN   BUSN  PONB  REF   REF  sg13_hv_pmos w=4u  l=0.4u       ; as XPKP
+
+* bus keepers outside a window
+* An off hold switch leaks through its junction to the bus well, 2 to 4.5 pA
+* per volt at 100 C, toward whatever the bus holds. With the bus parked at
+* REF the held difference itself drove the leak, and the trims moved by more
+* than 0.37 S in 10 ms at ff_hot. Outside a window each bus now follows the
+* mean of its side's two hold nodes, so only half the difference between
+* the assert and deassert trims and the keepers' offsets, about 2 mV sigma,
+* drive the leak. Each keeper is a follower of 1 uA with thick-oxide inputs.
+XKPP   BUSP  QONB  KP    KP   sg13_hv_pmos w=4u  l=0.4u       ; as XPKP
+XKPN   BUSN  QONB  KN    KN   sg13_hv_pmos w=4u  l=0.4u
+XKTP   KTP   NB    VSS   VSS sg13_lv_nmos w=2u l=1u          ; NB unit, 1 uA
+XKAP   KXP   HAP   KTP   VSS sg13_hv_nmos w=10u l=2u         ; 20 um2, 1.6 mV sigma
+XKDP   KXP   HDP   KTP   VSS sg13_hv_nmos w=10u l=2u         ; as XKAP, so KP follows the mean
+XKFP   KP    KP    KTP   VSS sg13_hv_nmos w=20u l=2u         ; feedback, both inputs' width
+XKLP   KXP   KXP   VDD   VDD sg13_lv_pmos w=4u l=4u          ; mirror, 16 um2
+XKMP   KP    KXP   VDD   VDD sg13_lv_pmos w=4u l=4u
+XKTN   KTN   NB    VSS   VSS sg13_lv_nmos w=2u l=1u          ; as the P side
+XKAN   KXN   HAN   KTN   VSS sg13_hv_nmos w=10u l=2u
+XKDN   KXN   HDN   KTN   VSS sg13_hv_nmos w=10u l=2u
+XKFN   KN    KN    KTN   VSS sg13_hv_nmos w=20u l=2u
+XKLN   KXN   KXN   VDD   VDD sg13_lv_pmos w=4u l=4u
+XKMN   KN    KXN   VDD   VDD sg13_lv_pmos w=4u l=4u
 
 * coarse and fine outputs onto the bus
 XCSP   BUSP  CRB   OUTP  BUSP sg13_hv_pmos w=4u  l=0.4u      ; 1 uA at under 25 mV over the trim range
@@ -252,11 +288,12 @@ XUKNP  PUN   FN    REF   VDD sg13_lv_pmos w=1u   l=0.13u
 * coarse integrator
 * ------------------------------------------------------------------------------
 
-* Seventeen RL units between the sources put the coarse loop's unity gain
-* near 1.1 MHz at ss_cold with 65 degrees of phase margin (autozero_loop
-* bench). ss_cold is the tightest: the comparator gains most and the trim
-* pair least there. With 28 units the loop had 68 degrees but left a
-* +-2 uA offset 0.1 to 0.2 S short of its null after eight clocks.
+* Twenty-six RL units between the sources keep the coarse loop's phase
+* margin above 60 degrees at ss_cold (autozero_loop bench), the tightest
+* corner: the comparator gains most and the trim pair least there. The 8 uA
+* trim tails with 4 pF hold pairs raised the loop gain by a third, which
+* took 17 units to 57 degrees, and 23 units gave 62.3 degrees at 1.2 MHz,
+* then 60.7 degrees once the comparator's loads were doubled.
 XENT   TEN   WIN   VSS   VSS sg13_lv_nmos w=2u l=0.13u       ; off outside a window
 XTA    SA    NB    TEN   VSS sg13_lv_nmos w=1u l=1u          ; half an NB unit, about 0.5 uA
 XTB    SB    NB    TEN   VSS sg13_lv_nmos w=1u l=1u           ; as XTA
@@ -278,7 +315,16 @@ XRD13  RD12  RD13  VSS rhigh w=1u l=8u
 XRD14  RD13  RD14  VSS rhigh w=1u l=8u
 XRD15  RD14  RD15  VSS rhigh w=1u l=8u
 XRD16  RD15  RD16  VSS rhigh w=1u l=8u
-XRD17  RD16  SB    VSS rhigh w=1u l=8u
+XRD17  RD16  RD17  VSS rhigh w=1u l=8u
+XRD18  RD17  RD18  VSS rhigh w=1u l=8u
+XRD19  RD18  RD19  VSS rhigh w=1u l=8u
+XRD20  RD19  RD20  VSS rhigh w=1u l=8u
+XRD21  RD20  RD21  VSS rhigh w=1u l=8u
+XRD22  RD21  RD22  VSS rhigh w=1u l=8u
+XRD23  RD22  RD23  VSS rhigh w=1u l=8u
+XRD24  RD23  RD24  VSS rhigh w=1u l=8u
+XRD25  RD24  RD25  VSS rhigh w=1u l=8u
+XRD26  RD25  SB    VSS rhigh w=1u l=8u
 
 * input, LOADP or LOADN while clearing
 XZ0N1  AZ0   RSB   VSS   VSS sg13_lv_nmos w=0.3u l=0.13u     ; NOR of RSB and SL, the assert reset

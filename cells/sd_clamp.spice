@@ -81,7 +81,8 @@ XMXD   XD    DD    VDD   VDD   sg13_lv_pmos w=3u l=1u            ; matches XMDD
 XMSD   K     XD    VDD   VDD   sg13_lv_pmos w=6u l=1u            ; twice XMDD, trips with XD near DD
 XMKD   K     NB    VSS   VSS   sg13_lv_nmos w=2u l=2u            ; as XMTD
 XMHI   XH    LSD   VSS   VSS   sg13_lv_nmos w=0.3u l=10u         ; about 60 nA of hysteresis current
-XMHS   XD    KK    XH    VSS   sg13_lv_nmos w=0.3u l=1u          ; on while the clamp is engaged
+XMHS   XD    KK    XHS   VSS   sg13_lv_nmos w=0.3u l=1u          ; on while the clamp is engaged
+XMHB   XHS   BLB   XH    VSS   sg13_lv_nmos w=0.3u l=0.13u       ; off through a window, so a window ends with the detector at its trip level
 XMI1N  KB    K     VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u       ; restores K to full swing
 XMI1P  KB    K     VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u       ; twice the nMOS
 XMI2N  KK    KB    VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u       ; as XMI1N
@@ -93,6 +94,13 @@ XMK    G     KK    VDD   VDD   sg13_lv_pmos w=2u l=0.5u          ; keeper, about
 * the detector lets go and the keeper's step on G reached YS through XCC as
 * 35 mV, which threw the coarse phase off, so the clamp stays off while BLANK
 * is high.
+*
+* The comparator's offset, about 3.4 mV sigma at tt, sets where YS-YR sits
+* at the trip, so a part can idle with YS 3 to 5 mV below YR, inside the
+* detector's hysteresis. A sample whose window started 14 mV below YR ended
+* it with the detector still engaged, and the keeper's release at the end of
+* BLANK kicked YS down by 2.5 mV, which set SD with no input. The hysteresis
+* current therefore runs only outside a window.
 XMBN   BLB   BLANK VSS   VSS   sg13_lv_nmos w=0.3u l=0.13u       ; minimum, static through a window
 XMBP   BLB   BLANK VDD   VDD   sg13_lv_pmos w=0.6u l=0.13u
 XMKW   G     BLB   VDD   VDD   sg13_lv_pmos w=2u l=0.5u          ; as XMK

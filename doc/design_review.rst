@@ -280,3 +280,52 @@ for the first cut and is covered by the run named beside it.
        assert level was checked once against a 50 ps step.
      - wall and processor time printed by ``.ci/run``; the 50 ps check in
        the README
+
+4. Findings of the project's own mismatch runs
+==============================================
+
+The plan sized the trim range, the clamp level and the averaging against the
+first cut's idle offsets and against S. The mismatch samples of assert_mc,
+read node by node, showed three faults that the plan did not list. Each is
+given with the run that covers it; Design Failures, entries 26 to 29, gives
+the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The squarers' minimum-length pairs leave YS-YR at idle with a sigma
+       of about 28 mV (2.4 uA into RL) at tt, while a 3 uA trim tail reached
+       about +-2.3 uA, so every part past about 1.3 sigma was stuck high or
+       deaf.
+     - serious
+     - 8 uA trim tails reach +-7 uA, about 2.9 sigma; hold capacitors of
+       4 pF and more integrator degeneration keep the loop's margin.
+     - assert_mc at tt in CI, ``make mismatch`` at ss_cold and ff_hot
+       (counts of stuck, deaf and unreleased samples)
+   * - P2
+     - The two halves are averaged by charge sharing through two switches
+       in one clock, which ended 11% (2 pF) to 27% (4 pF) short, so up to a
+       quarter of the difference between the halves, several S under
+       mismatch, stayed in the threshold.
+     - serious
+     - Three clocks of averaging through 8u switches.
+     - assert_mc spread of the assert level; the sequencer testbench checks
+       the three averaging clocks
+   * - P3
+     - The comparator's offset (3.44 mV sigma at tt) sets where YS-YR sits
+       at the trip, while the clamp and its detector are set against YR, so
+       at two to three sigma the clamp's quiet margin reaches the trip point
+       and a detector left engaged by a window kicked SD high at the window's
+       end.
+     - serious
+     - In part: comparator loads of twice the size (2.29 mV sigma) and the
+       detector's hysteresis cut during a window. A clamp set against the
+       trip point is open.
+     - assert_mc (stuck-high count); signoff/pending names the open part

@@ -418,3 +418,100 @@ nMOS switches whose gates a doubler clocked by CLK lifts to about twice the
 supply. It held the trims within 0.001 S over 10 ms at ff_hot and ss_cold,
 but it doubled the time points of every window and needed trtol=1 to avoid
 "Timestep too small", so it was not taken.
+
+Later fix: outside a window each bus is now parked at a follower of the
+mean of its side's two hold nodes in place of REF, so the leak follows half
+the difference between the assert and deassert trims and the followers'
+offsets, not the held difference itself. The hold bench at ff_hot, on these
+cells before the whole-circuit decks took cshunt=1e-15, gave 0.038 S
+(assert) and 0.006 S (deassert) in 10 ms, against more than 0.37 S before;
+the row's 0.02 S is still missed. Under mismatch the followers' offsets,
+about 2 mV sigma by their area, drive the leak instead, which is not run.
+
+26. A trim range short of the squarers' mismatch
+================================================
+
+In the 20 mismatch samples of assert_mc at tt (CI run of commit b514bbd and
+the same run repeated on this machine), one sample was stuck high and two
+were deaf. Read node by node, the stuck sample started its window with YS
+54 mV below YR and ended it with the assert hold difference at -377 mV and
+YS still 26 mV low.
+
+Cause: the minimum-length pairs of the signal and replica squarers leave
+YS-YR between -54 and +41 mV at idle in those samples, a sigma of about
+28 mV or 2.4 uA into RL, while the trim's 3 uA tail reached about +-2.3 uA.
+Every sample past about 1.3 sigma was lost.
+
+Fix: 8 uA tails on trim devices of the same current density (104u), with
+4 kOhm of degeneration, which reach +-7 uA, about 2.9 sigma, within 0.13 V of
+hold difference. The trim then moves 2.4 times as much per volt of hold, so
+the hold capacitors are 4 pF in place of 2 pF and the integrator has 23 RL
+units of degeneration in place of 17 (62 degrees at ss_cold). The dump
+resistor is three RL units, the drop of the filter nodes' 24 uA.
+
+27. An average that ended short
+===============================
+
+With the wider trim, samples that asserted spread from -3.8 to +2.0 dB at
+tt. Node tables of the worst showed the assert pair's average 36% of the
+way from the second half to the first instead of 50%, and the spare pair
+still 1.8 mV away from the selected pair when the average phase ended.
+
+Cause: the average is charge shared between two hold pairs through two
+4u switches in one clock. At 4 pF it ended 27% short, and at 2 pF, in the
+cut before, about 11% short, so half the difference between the halves,
+which mismatch makes up to several S, leaked into the threshold.
+
+Fix: the spare phase lasts three clocks and the hold, spare and bus
+switches are 8u. To keep the window at 54 clocks the first coarse phase is
+six clocks in place of eight. The two pairs now end within 0.02 mV of each
+other.
+
+28. A clamp detector left engaged by a window
+=============================================
+
+After fix 26, two samples at tt set SD right at the end of their window
+with no input (one counted stuck high, one asserting at -4.4 dB).
+
+Cause: both windows started with YS more than 10 mV below YR, so the
+clamp's detector engaged, and its hysteresis current held it engaged while
+the trimmed path idled 3 mV below YR. When BLANK fell, the keeper let go of
+the clamp gate, which dropped and pulled YS down by 2.5 mV through the
+Miller capacitor.
+
+Fix: the detector's hysteresis current is cut during a window, so each
+window ends with the detector at its own trip level, about 10 mV.
+
+29. A comparator offset against the clamp level
+===============================================
+
+The trip point of a part sits where YS-YR equals the comparator's offset,
+which was 3.44 mV sigma at tt (20 seeds of the comparator and output stage,
+DC sweep outside the project). The auto-zero takes it up, but the clamp is
+set against YR, so at two or three sigma the clamp's 8 mV of quiet margin
+and the detector's release level reach the trip point itself (entry 28 is
+one case).
+
+Cause: the comparator's pMOS loads were 0.3u long, and their mismatch gives
+3.1 mV of the offset.
+
+Fix: in part. The loads are 0.6u long and twice as wide, 2.29 mV sigma for
+about 8 ns more delay at ss_cold; three times the size gave 1.96 mV, the
+rest being the input pair and the output stage. A clamp set against the
+trip point rather than against YR stays open.
+
+30. "Timestep too small" with the wider trim
+============================================
+
+With the 8 uA trims the autozero deck stopped at tt where its test current
+crossed the trip and where it removes its 2 uA offset in 1 ns, the hold deck
+stopped at ff_hot at 17.8 us, and one mismatch sample of assert_mc stopped
+inside its window, all with "cause unrecorded".
+
+Cause: not found. The stops came at fast edges of YS or of the trim
+steering; the old trim cells ran the same autozero deck through.
+
+Fix: the whole-circuit decks add 1 fF from every node to ground
+(cshunt=1e-15); 0.1 fF cleared the autozero deck but not the mismatch
+sample. The mismatch sample then asserted at 0.71 dB, against 0.68 dB with
+rshunt=1e12 and 0.53 dB with xtrtol=2 in place of cshunt.

@@ -5,10 +5,10 @@
 
 module sd_sequencer #(
   parameter int R  = 3,   // hold reset
-  parameter int C1 = 8,   // coarse, positive orientation
+  parameter int C1 = 6,   // coarse, positive orientation
   parameter int F  = 5,   // fine, each orientation
   parameter int C2 = 4,   // coarse, negative orientation
-  parameter int V  = 1,   // average onto the spare pair
+  parameter int V  = 3,   // average onto the spare pair, three clocks for the charge sharing to finish
   parameter int L  = 2    // release with SD blanked
 ) (
   input  logic clk,

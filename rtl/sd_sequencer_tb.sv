@@ -38,11 +38,11 @@ module sd_sequencer_tb;
     for (int half = 0; half < 2; half++) begin
       extra = half ? DEASSERT : QUIET;
       repeat (3) expected[index++] = HOLD_RESET | extra;
-      repeat (8) expected[index++] = COARSE_POS | extra;
+      repeat (6) expected[index++] = COARSE_POS | extra;
       repeat (5) expected[index++] = FINE_POS | extra;
       repeat (4) expected[index++] = COARSE_NEG | extra;
       repeat (5) expected[index++] = FINE_NEG | extra;
-      expected[index++] = AVERAGE | extra;
+      repeat (3) expected[index++] = AVERAGE | extra;
     end
     repeat (2) expected[index++] = QUIET;
     if (index != STEPS)
