@@ -8,9 +8,9 @@
 * at every corner.
 *
 * The power-on reset released at 6.5 us at ss_cold and up to about 6.9 us in
-* mismatch samples at tt, and the window lasts 54 clocks, 5.52 us at ss_cold
-* with the 1 fF below, so 12 us no longer left room (autozero at ss_cold
-* released at 12.02 us).
+* mismatch samples at tt, and the window lasts 54 clocks, about 5.2 us at
+* ss_cold, so 12 us left little room; with 1 fF on every node (below) the
+* autozero deck's window released at 12.02 us at ss_cold.
 .param t_ready = 13u
 
 * ngspice cuts trtol to 1 once XSPICE devices are present, which halves the
@@ -23,19 +23,19 @@
 *
 * With the 8 uA trim tails the autozero deck stopped the same way at tt,
 * once on the first test ramp's trip and once where the bench removes its
-* 2 uA offset in 1 ns, and one mismatch sample of assert_mc stopped inside
-* its window even with 0.1 fF or 0.3 fF. 1 fF from every node to ground, about
-* the least wire a drawn net carries, lets them run through. It slows the
-* window clock by about 6% (5.52 against 5.21 us at ss_cold), whose small
-* logic nodes carry a few fF, and leaves the filter, hold and comparator
-* nodes of tens of fF to pF alone. That sample then asserted at 0.71 dB,
-* against 0.68 dB with rshunt=1e12, 0.53 dB with xtrtol=2 and 0.75 dB with
-* reltol=1e-4, which marks how far a step-control choice moves one reading;
-* reltol=1e-4 also ran through but took 24% more time points.
+* 2 uA offset in 1 ns. 0.1 fF from every node to ground lets it run through.
+* One mismatch sample of assert_mc at tt still stopped inside its window
+* with 0.1 and 0.3 fF, and ran through with 1 fF, with rshunt=1e12 and with
+* reltol=1e-4 (0.71, 0.68 and 0.75 dB of assert level). 1 fF is not taken:
+* it slowed the window clock by 6%, and in CI (commit b4a903d) start_up at
+* ff_hot read 5.03 us against 4.61 us with 0.1 fF, over its 5 us limit.
+* That CI run also took 261 processor-minutes against 171 before, which was
+* not split between the 1 fF and the new cells. reltol=1e-4 took 24% more
+* time points.
 *
 * KLU takes about 12% less processor time than the default solver on these
 * decks and gave the same power-up figures to four digits.
-.options reltol=2e-4 xtrtol=3 rshunt=1e15 cshunt=1e-15 klu
+.options reltol=2e-4 xtrtol=3 rshunt=1e15 cshunt=1e-16 klu
 
 * ------------------------------------------------------------------------------
 * Supply from zero through 1 Ohm, 10 pF at the pin

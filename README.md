@@ -203,7 +203,19 @@ rows' margins cover. A slow crossing of the trip point stopped some runs at
 ss_cold and ff_hot with "Timestep too small", so the decks also set
 rshunt=1e15, 1e15 Ohm from every node to ground, after which the autozero
 bench ran through at every corner. The hold bench, with its 0.5 us maximum
-step, still stops at ss_cold, also with rshunt=1e13. The decks use the KLU
+step, still stopped at ss_cold, also with rshunt=1e13.
+
+With the 8 uA trims of commit b4a903d the same stop came back at fast edges
+of YS and in one mismatch sample's window (Design Failures, entry 30), and
+the decks now also set cshunt=1e-15, 1 fF from every node to ground, about
+the least wire a drawn net carries. 0.1 and 0.3 fF did not clear the
+mismatch sample. The 1 fF slows the window clock by about 6% (window of
+5.52 against 5.21 us at ss_cold), so the stimulus now starts at 13 us. On
+that sample the assert level read 0.71 dB with cshunt=1e-15, 0.68 dB with
+rshunt=1e12, 0.53 dB with xtrtol=2 and 0.75 dB with reltol=1e-4 (plain
+ngspice runs of its deck at cshunt=1e-16 otherwise), which gives the
+spread a step-control choice alone puts on one reading; reltol=1e-4 took
+24% more time points. The decks use the KLU
 solver, which took 12% less processor time than the default one on the
 power-up deck at tt (commit 2b956ac, 110.6 against 125.0 s) and gave the same
 start-up and ready times to four digits.
@@ -247,7 +259,8 @@ With S from the squarer bench, the 10 mVppd margin is 0.75 S over the noise,
 7.0 sigma at tt and 4.1 sigma at ff_hot, and the hysteresis step 0.44 S, 4.1
 and 2.4 sigma, against 7 and 4 sigma in the plan at ff_hot.
 
-`make noise-ramp` (commit a569206) ran the burst ramp with the noise of YS-YR
+`make noise-ramp` (commit a569206, before the changes of commit b4a903d,
+and not run again since) ran the burst ramp with the noise of YS-YR
 injected into YS as held Gaussian samples, sized from the noise bench (146.0
 uV at ss_cold from the first cut, as the bench gives nan there), in three
 sequences of draws at each corner. The following table gives SD edges, assert
@@ -267,7 +280,8 @@ no false assertion.
 
 The block benches ran once at the crossings of the ranges that the corners of
 CI leave out, with `make crossings` (benches/crossings.toml) on the cells of
-commit 442cc34: ff devices at 1.08 V and 100 C with bcs passives (ff_hot_low),
+commit 442cc34, before the wider trim, the larger comparator loads and the
+1 fF per node of commit b4a903d, and were not run again since: ff devices at 1.08 V and 100 C with bcs passives (ff_hot_low),
 ss devices at 1.08 V and -40 C with bcs passives (ss_cold_bcs), and ff devices
 at 1.32 V and 100 C with wcs passives (ff_hot_wcs).
 
@@ -292,12 +306,15 @@ The power-up at the same crossings (power_up of `make crossings`, commit
 a569206) gave a start-up of 4.53, 3.66 and 4.58 us and a ready time of 9.14,
 9.20 and 12.33 us. The power-on reset releases 7.6 us after the supply ramp
 starts at ff_hot_wcs against 6.4 us at the corners of CI, so there the window
-ends 0.33 us after the 12 us at which the whole-circuit benches start their
-stimulus.
+ended 0.33 us after the 12 us at which the whole-circuit benches then started
+their stimulus. They now start at 13 us; the crossings were not run again.
 The clamp holds 14.8 and 15.1 mV at 30 uA at ff_hot_low and ff_hot_wcs, above
 its 14 mV bound, which `signoff/pending` lists.
 
 ### 2.7 Recorded cases
+
+The cases below were run on commit a569206, before the changes of commit
+b4a903d, and not again since.
 
 `make temperature` (commit a569206, tt devices) ran a power-on window at 27 C,
 then the burst ramp at -40 C and 100 C, once with the trims of that
