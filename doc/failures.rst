@@ -422,11 +422,14 @@ but it doubled the time points of every window and needed trtol=1 to avoid
 Later fix: outside a window each bus is now parked at a follower of the
 mean of its side's two hold nodes in place of REF, so the leak follows half
 the difference between the assert and deassert trims and the followers'
-offsets, not the held difference itself. The hold bench at ff_hot, on these
-cells before the whole-circuit decks took cshunt=1e-15, gave 0.038 S
-(assert) and 0.006 S (deassert) in 10 ms, against more than 0.37 S before;
-the row's 0.02 S is still missed. Under mismatch the followers' offsets,
-about 2 mV sigma by their area, drive the leak instead, which is not run.
+offsets, not the held difference itself. The hold bench at ff_hot gave -0.0009 S
+(assert) and +0.0018 S (deassert) in 10 ms in the CI run of commit 0ac32e3,
+against more than 0.37 S before, within the row's 0.02 S; a run of the
+same bench outside CI with 23 RL units of integrator degeneration gave
+0.038 S, so the reading moves by a few hundredths of S from run to run.
+Under mismatch the followers' offsets, about 2 mV sigma by their area,
+drive the leak instead, which is not run. At ss_cold the bench still stops
+with "Timestep too small" at the first trip.
 
 26. A trim range short of the squarers' mismatch
 ================================================
@@ -445,8 +448,9 @@ Every sample past about 1.3 sigma was lost.
 Fix: 8 uA tails on trim devices of the same current density (104u), with
 4 kOhm of degeneration, which reach +-7 uA, about 2.9 sigma, within 0.13 V of
 hold difference. The trim then moves 2.4 times as much per volt of hold, so
-the hold capacitors are 4 pF in place of 2 pF and the integrator has 23 RL
-units of degeneration in place of 17 (62 degrees at ss_cold). The dump
+the hold capacitors are 4 pF in place of 2 pF and the integrator has 26 RL
+units of degeneration in place of 17 (62.8 degrees at ss_cold in the CI run
+of commit 0ac32e3). The dump
 resistor is three RL units, the drop of the filter nodes' 24 uA.
 
 27. An average that ended short
@@ -511,7 +515,11 @@ inside its window, all with "cause unrecorded".
 Cause: not found. The stops came at fast edges of YS or of the trim
 steering; the old trim cells ran the same autozero deck through.
 
-Fix: the whole-circuit decks add 1 fF from every node to ground
-(cshunt=1e-15); 0.1 fF cleared the autozero deck but not the mismatch
-sample. The mismatch sample then asserted at 0.71 dB, against 0.68 dB with
-rshunt=1e12 and 0.53 dB with xtrtol=2 in place of cshunt.
+Fix: in part. The whole-circuit decks add 0.1 fF from every node to ground
+(cshunt=1e-16), which cleared the autozero deck but not the mismatch sample
+(nor 0.3 fF). 1 fF cleared the sample too, which then asserted at 0.71 dB,
+against 0.68 dB with rshunt=1e12, 0.53 dB with xtrtol=2 and 0.75 dB with
+reltol=1e-4. CI ran once with 1 fF (commit b4a903d): the window clock ran
+6% slow, start_up read 5.03 us at ff_hot against its 5 us limit (4.61 us
+with 0.1 fF), the hold deck still stopped at ff_hot, and the run took 261
+processor-minutes, so 1 fF was taken out again.

@@ -87,36 +87,39 @@ Every figure below is of the schematic: no block is drawn or extracted yet.
 ### 2.1 Rows of the specification
 
 The rows come from `signoff run signoff/zinsd.toml` inside `.ci/run` on a
-clean clone of commit b514bbd, alone on the machine (ends SIGNOFF OPEN; wall
-time 24.4 minutes and 170.7 minutes of processor time on eight cores). Every
-whole-circuit bench runs the power-on window first and starts its stimulus at
-12 us, after the window has released at every corner.
+clean clone of commit 0ac32e3, alone on the machine (ends SIGNOFF OPEN; wall
+time 37.2 minutes and 265.2 minutes of processor time on eight cores, over
+the 30 and 180 that CI is held to, which `signoff/pending` lists).
+Every whole-circuit bench runs the power-on window first and starts its
+stimulus at 13 us, after the window has released at every corner. The
+previous figures, of commit b514bbd before the wider trim, stand in
+brackets where they moved.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| assert_level (mVppd) | 15 to 27 | 20.00 | 22.40 | 18.29 | met |
-| hysteresis (dB) | 1.5 to 4.5 | 2.97 | 3.96 | 1.99 | met |
-| assert_time (ns) | at most 60 | 17.9 | 25.2 | 13.9 | met |
-| deassert_time (ns) | at most 120 | 68.6 | 93.4 | 47.6 | met |
+| assert_level (mVppd) | 15 to 27 | 20.75 (20.00) | 22.57 (22.40) | 18.86 (18.29) | met |
+| hysteresis (dB) | 1.5 to 4.5 | 3.67 (2.97) | 3.33 (3.96) | 2.99 (1.99) | met |
+| assert_time (ns) | at most 60 | 21.2 (17.9) | 28.3 (25.2) | 16.4 (13.9) | met |
+| deassert_time (ns) | at most 120 | 74.3 (68.6) | 88.9 (93.4) | 54.5 (47.6) | met |
 | ripple_quiet (SD rising edges) | 0 | 0 | 0 | 0 | met |
 | copy_error (%, sigma of 40 seeds, tt) | at most 0.8 | 0.184 | | | met |
-| supply_current (uA, tt) | at most 400 | 302.9 | (276.6) | (333.4) | met |
+| supply_current (uA, tt) | at most 400 | 313.5 (302.9) | (286.2) | (344.8) | met |
 | detect_typical, detect (SD edges) | 2 | 2 | 2 | 2 | met |
-| comparator_stable (uV) | at most 20 | 1.56 | 3.02 | 0.68 | met |
-| start_up (us) | at most 5 | 4.14 | 3.67 | 4.57 | met |
-| deassert_large (ns, 1 Vppd burst of 300 ns, project row) | at most 120 | 21.5 | 77.8 | 15.1 | met |
-| autozero_residual (S, project row) | at most 0.055 | 0.068 | 0.159 | 0.097 | missed, pending |
-| autozero_phase_margin (deg, project row) | at least 60 | 70.35 | 65.14 | 78.79 | met |
-| hold_droop (S, ff_hot and ss_cold, project row) | at most 0.02 | | run stopped | no trip after 10 ms | missed, pending |
-| assert_3sigma (dB, stretch, 20 seeds, tt) | -1 to 1 | -23.6 (3 sigma) | | | missed |
+| comparator_stable (uV) | at most 20 | 1.69 | 3.19 | 0.75 | met |
+| start_up (us) | at most 5 | 4.18 | 3.70 | 4.61 | met |
+| deassert_large (ns, 1 Vppd burst of 300 ns, project row) | at most 120 | 25.6 (21.5) | 81.4 (77.8) | 17.6 (15.1) | met |
+| autozero_residual (S, project row) | at most 0.055 | 0.202 (0.068) | 0.133 (0.159) | run stopped (0.097) | missed, pending |
+| autozero_phase_margin (deg, project row) | at least 60 | 67.22 | 62.82 | 74.78 | met |
+| hold_droop (S, ff_hot and ss_cold, project row) | at most 0.02 | | run stopped | 0.0018 (no trip after 10 ms) | met at ff_hot, pending at ss_cold |
+| assert_3sigma (dB, stretch, 20 seeds, tt) | -1 to 1 | 2.25 (-23.6) | | | missed |
 | model_agreement (dB) | at most 1 | | | | not built, pending |
 | budget_agreement (goal) | 0.7 to 1.3 | | | | not built, pending |
 
 The supply current in brackets is printed by burst_timing at the other corners
 but judged at tt only. power_up also prints the ready time, from the supply at
-90% to the end of the power-on window: 10.49, 10.79 and 10.45 us at tt,
+90% to the end of the power-on window: 10.51, 10.82 and 10.47 us at tt,
 ss_cold and ff_hot. A second 40 mVppd burst 200 ns after the first asserts in
-18.1, 25.9 and 13.9 ns, against 17.9, 25.2 and 13.9 ns for the first.
+21.5, 28.9 and 16.5 ns, against 21.2, 28.3 and 16.4 ns for the first.
 
 The autozero_loop bench breaks the coarse loop at the trim transconductor's
 gates and takes the smallest margin of the four coarse phases of a window
@@ -126,10 +129,12 @@ of the phase with the least margin, from the CI run above.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| phase margin (deg) | 70.35 | 65.14 | 78.79 |
-| unity-gain frequency (kHz) | 1110 | 1067 | 839 |
-| gain margin (dB) | 18.43 | 16.97 | 21.87 |
+| phase margin (deg) | 67.22 | 62.82 | 74.78 |
+| unity-gain frequency (kHz) | 1214 | 1123 | 1023 |
+| gain margin (dB) | 16.75 | 15.82 | 19.25 |
 
+With 17 RL units and the 3 uA trims (CI run of commit b514bbd) the same
+bench gave 70.35, 65.14 and 78.79 degrees.
 On the cells of commit 3b6155a, with 28 RL units of integrator degeneration,
 the same bench gave 67.69 degrees at 780 kHz at ss_cold. A two-step deck kept
 outside the project, written before sd_clamp existed, gave 73.82 degrees at
@@ -139,6 +144,16 @@ costs about 1.7 degrees.
 
 ### 2.2 Auto-zero and mismatch
 
+Commit b4a903d changed the auto-zero after reading mismatch samples of
+assert_mc node by node (Design Failures, entries 26 to 29): trim tails of
+8 uA in place of 3 uA on 4 pF hold pairs, because the squarers alone leave
+YS-YR at idle with a sigma of about 28 mV (2.4 uA) at tt; three clocks of
+averaging through 8u switches, because one clock left up to a quarter of the
+difference between the halves in the threshold; followers of the hold nodes
+that hold the buses outside a window; no detector hysteresis in a window;
+comparator loads of twice the size (offset 2.29 mV sigma in place of 3.44);
+and 26 RL units of integrator degeneration for the phase margin.
+
 The autozero bench runs the power-on window against +2 uA into YS, a CAL
 window against 0 and a second CAL window against -2 uA, and reads both trips
 on a slow test ramp after each. The following table gives its residuals in
@@ -146,44 +161,52 @@ units of the corner's S, assert and deassert, from the CI run above.
 
 | Window | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| +2 uA (power-on) | +0.068 / -0.028 | +0.159 / +0.012 | +0.016 / +0.022 |
-| 0 (CAL) | -0.025 / -0.030 | -0.001 / -0.038 | -0.006 / -0.097 |
-| -2 uA (CAL) | +0.009 / -0.011 | +0.032 / -0.051 | +0.020 / +0.008 |
-| window length (us) | 4.86 | 5.21 | 4.85 |
+| +2 uA (power-on) | -0.065 / -0.151 | -0.009 / -0.133 | run stopped |
+| 0 (CAL) | +0.005 / -0.099 | +0.023 / -0.035 | run stopped |
+| -2 uA (CAL) | +0.202 / -0.002 | -0.040 / -0.042 | run stopped |
+| window length (us) | 4.88 | 5.25 | run stopped |
 
-Three readings miss the 0.055 S of the residual row. After +2 uA at ss_cold
-the coarse phase of each second half stops 0.4 to 0.7 mV of YS-YR from the
-trip point, because the integrator's outputs sit 0.1 V apart there and the
-upper one nears the supply, and the weak pump cannot travel that far in five
-clocks. The other two are the end points of the fine phases' limit cycle,
-whose amplitude is a few hundredths of S. At ff_hot the slow test ramp also
-toggles SD for about 3 ns at each trip (two glitches a window), which the
-bench counts and skips. In the CI run of commit 91492c4 the same bench gave
-no reading at +-2 uA at tt, +0.216 and +0.697 S after +2 uA and none after
--2 uA at ss_cold, and stopped at ff_hot. Design Failures, entries 21 to 24,
-give the causes found and what was changed.
+Five readings miss the 0.055 S of the residual row, against three in the
+cut before (0.068, 0.159 and 0.097 S at worst, CI run of commit b514bbd):
+the trim now moves 2.4 times as much per volt of hold, so every volt of
+dither, charge and leak weighs more in S, while the hold capacitors only
+doubled. At ff_hot the run stopped with "Timestep too small" at 41.3 us, on
+the last window's test ramp; in the CI run of commit b4a903d, with 1 fF per
+node, it ran through and gave at most 0.190 S there, with no SD glitch on
+the slow ramp (six in the CI run of commit b514bbd).
 
-The hold bench still misses: at ff_hot SD no longer rises on the test ramp
-10 ms after the window, so the assert trim has drifted by more than 0.37 S
-(Design Failures, entry 25), and at ss_cold the run stops with "Timestep too
-small" at the first trip.
+The hold bench at ff_hot now reads -0.0009 S (assert) and +0.0018 S
+(deassert) over 10 ms, within the row's 0.02 S, where the cut before lost
+the trip altogether (more than 0.37 S): the buses follow the hold nodes
+outside a window (Design Failures, entry 25). At ss_cold the run still stops
+with "Timestep too small", now at 15.0 us, at the first trip.
 
-`make mismatch` (ss_cold and ff_hot, on the cells of commit a569206) and
-assert_mc at tt in the CI run above gave the following.
+`make mismatch` (ss_cold and ff_hot) on the cells of commit b4a903d, which
+differ from the CI run's only by the 1 fF per node of that commit's decks
+(Section 2.3), and assert_mc at tt in the CI run above gave the following.
+The rows of commits b514bbd and a569206 are the cut before.
 
 | Corner | Samples | Stuck high | Deaf | Not released | Assert, samples with both levels (dB) | Hysteresis (dB) | assert_3sigma (dB) |
 |---|---|---|---|---|---|---|---|
-| tt (CI run above) | 20 | 1 | 2 | 1 | -2.06 to +0.90 (17) | 2.99 to 6.23 | -23.6 |
-| ss_cold | 20 | 2 | 2 | 2 | -1.63 to +1.86 (16) | 2.99 to 6.79 | -33.3 |
-| ff_hot | 20 | 2 | 3 | 1 | -4.29 to +1.50 (15) | 0.99 to 3.54 | -33.8 |
+| tt (CI run above) | 20 | 0 | 0 | 0 | -0.27 to +2.27 (20) | 2.53 to 4.94 | 2.25 |
+| ss_cold (make mismatch, b4a903d) | 20 | 1 | 0 | 1 | -0.11 to +2.09 (19) | 3.07 to 4.70 | -22.9 |
+| ff_hot (make mismatch, b4a903d) | 20 | 0 | 0 | 0 | -2.03 to +1.80 (20) | 1.85 to 6.11 | -3.2 to +2.3 |
+| tt (CI, b514bbd) | 20 | 1 | 2 | 1 | -2.06 to +0.90 (17) | 2.99 to 6.23 | -23.6 |
+| ss_cold (make mismatch, a569206) | 20 | 2 | 2 | 2 | -1.63 to +1.86 (16) | 2.99 to 6.79 | -33.3 |
+| ff_hot (make mismatch, a569206) | 20 | 2 | 3 | 1 | -4.29 to +1.50 (15) | 0.99 to 3.54 | -33.8 |
 
 A sample stuck high counts as not released when SD is still high 150 ns
-after the ramp. The earlier cut gave 2, 2 and 3 at tt, 2, 2 and 5 at ss_cold
-and 3, 2 and 4 at ff_hot (commit 91492c4). One stuck sample at ss_cold (sample 5) started its
-window with YS 30.9 mV below YR, about 2 uA into RL, and the window left YS
-still 2 to 4 mV low with the hold difference at 148 mV, the end of the trim's
-range at ss_cold. The samples that assert spread over 3.0 to 5.8 dB, against
-the 2 dB that assert_3sigma allows at three sigma.
+after the ramp. assert_3sigma is the mean of the samples' assert levels
+less and plus three sigma, of which the table gives the one further from
+zero where signoff printed one, and both for ff_hot, computed from the
+samples' printed levels. The stuck sample at ss_cold (sample 9) started its
+window with YS 73 mV below YR, and the window left the assert hold
+difference at -106 mV with the decision high in every phase: at ss_cold the
+trim's reach ends near 0.1 V of hold difference, where the integrator's
+upper output nears the supply. The mean assert level under mismatch sits
+0.55 dB above 20 mVppd at tt, against 0.32 dB for the burst row's part
+without mismatch, and the samples spread with a sigma of 0.57 dB; their
+mean plus three sigma gives the 2.25 dB of assert_3sigma.
 
 ### 2.3 Step control
 
@@ -206,16 +229,17 @@ bench ran through at every corner. The hold bench, with its 0.5 us maximum
 step, still stopped at ss_cold, also with rshunt=1e13.
 
 With the 8 uA trims of commit b4a903d the same stop came back at fast edges
-of YS and in one mismatch sample's window (Design Failures, entry 30), and
-the decks now also set cshunt=1e-15, 1 fF from every node to ground, about
-the least wire a drawn net carries. 0.1 and 0.3 fF did not clear the
-mismatch sample. The 1 fF slows the window clock by about 6% (window of
-5.52 against 5.21 us at ss_cold), so the stimulus now starts at 13 us. On
-that sample the assert level read 0.71 dB with cshunt=1e-15, 0.68 dB with
-rshunt=1e12, 0.53 dB with xtrtol=2 and 0.75 dB with reltol=1e-4 (plain
-ngspice runs of its deck at cshunt=1e-16 otherwise), which gives the
-spread a step-control choice alone puts on one reading; reltol=1e-4 took
-24% more time points. The decks use the KLU
+of YS and in one mismatch sample's window (Design Failures, entry 30). The
+decks now also set cshunt=1e-16, 0.1 fF from every node to ground, which
+cleared the autozero deck but not that sample. 1 fF cleared the sample as
+well, but in the CI run of commit b4a903d it slowed the window clock by 6%
+and moved start_up at ff_hot to 5.03 us, over its limit, so it was taken
+out again. On that sample the assert level read 0.71 dB with 1 fF, 0.68 dB
+with rshunt=1e12, 0.53 dB with xtrtol=2 and 0.75 dB with reltol=1e-4 (plain
+ngspice runs of its deck), which gives the spread a step-control choice
+alone puts on one reading; reltol=1e-4 took 24% more time points. The
+stimulus now starts at 13 us, which leaves the window at ss_cold and the
+slower mismatch samples room. The decks use the KLU
 solver, which took 12% less processor time than the default one on the
 power-up deck at tt (commit 2b956ac, 110.6 against 125.0 s) and gave the same
 start-up and ready times to four digits.
@@ -236,7 +260,8 @@ sd_clamp (burst bench on the cells of commit 4be88e6, outside CI), below the
 The block benches below come from `signoff sim signoff/zinsd.toml BENCH
 --corner CORNER` on the cells of commit 91492c4 (`make blocks` runs the
 same), except the comparator figures, which the CI run above prints beside its
-row. They are judged by no row. The plan's figures are those of its Sections 3
+row, with the loads of twice the size of commit b4a903d (19.4, 18.5 and
+21.4 ns of delay before). They are judged by no row. The plan's figures are those of its Sections 3
 and 4, in the order tt, ss_cold, ff_hot where three are given.
 
 | Block bench figure | Plan | tt | ss_cold | ff_hot |
@@ -248,8 +273,8 @@ and 4, in the order tt, ss_cold, ff_hot where three are given.
 | bias: VCM (V) | | 0.672 | 0.713 | 0.640 |
 | bias: squarer tail (uA) | 50 | 50.8 | 49.3 | 53.5 |
 | noise: rms noise of YS-YR in the filter band (uV) | 85, 70, 100 | 121.9 | nan | 117.7 |
-| comparator bench: systematic offset (uV) | 5% of S | -6.3 | -9.5 | 12.0 |
-| comparator bench: delay at 5% of S overdrive (ns) | 15 | 19.4 | 18.5 | 21.4 |
+| comparator bench: systematic offset (uV) | 5% of S | -6.3 | -9.6 | 10.6 |
+| comparator bench: delay at 5% of S overdrive (ns) | 15 | 27.1 | 26.9 | 28.3 |
 | oscillator: period (ns) | | 90.1 | 96.8 | 89.8 |
 | power-on reset: release (us) | | 6.39 | 6.33 | 6.36 |
 
