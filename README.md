@@ -103,7 +103,7 @@ brackets where they moved.
 | deassert_time (ns) | at most 120 | 74.3 (68.6) | 88.9 (93.4) | 54.5 (47.6) | met |
 | ripple_quiet (SD rising edges) | 0 | 0 | 0 | 0 | met |
 | copy_error (%, sigma of 40 seeds, tt) | at most 0.8 | 0.184 | | | met |
-| supply_current (uA, tt) | at most 400 | 313.5 (302.9) | (286.2) | (344.8) | met |
+| supply_current (uA, tt) | at most 400 | 313.5 (302.9) | 286.2, not judged | 344.8, not judged | met |
 | detect_typical, detect (SD edges) | 2 | 2 | 2 | 2 | met |
 | comparator_stable (uV) | at most 20 | 1.69 | 3.19 | 0.75 | met |
 | start_up (us) | at most 5 | 4.18 | 3.70 | 4.61 | met |
@@ -115,16 +115,16 @@ brackets where they moved.
 | model_agreement (dB) | at most 1 | | | | not built, pending |
 | budget_agreement (goal) | 0.7 to 1.3 | | | | not built, pending |
 
-The supply current in brackets is printed by burst_timing at the other corners
-but judged at tt only. power_up also prints the ready time, from the supply at
+The supply current is printed by burst_timing at every corner but judged at
+tt only. power_up also prints the ready time, from the supply at
 90% to the end of the power-on window: 10.51, 10.82 and 10.47 us at tt,
 ss_cold and ff_hot. A second 40 mVppd burst 200 ns after the first asserts in
 21.5, 28.9 and 16.5 ns, against 21.2, 28.3 and 16.4 ns for the first.
 
 The autozero_loop bench breaks the coarse loop at the trim transconductor's
 gates and takes the smallest margin of the four coarse phases of a window
-(assert and deassert half, spare pair in and out), which lie within 1.8
-degrees of each other at every corner. The following table gives the figures
+(assert and deassert half, spare pair in and out), which lie within 1.0
+degree of each other at every corner in the CI run above. The following table gives the figures
 of the phase with the least margin, from the CI run above.
 
 | Figure | tt | ss_cold | ff_hot |
