@@ -237,8 +237,8 @@ XPKN   BUSN  PONB  REF   REF  sg13_hv_pmos w=4u  l=0.4u       ; as XPKP
 * REF the held difference itself drove the leak, and the trims moved by more
 * than 0.37 S in 10 ms at ff_hot. Outside a window each bus now follows the
 * mean of its side's two hold nodes, so only half the difference between
-* the assert and deassert trims and the keepers' offsets, about 2 mV sigma,
-* drive the leak. Each keeper is a follower of 1 uA with thick-oxide inputs.
+* the assert and deassert trims and the keepers' offsets, about 2 mV sigma
+* by their area (not run under mismatch), drive the leak. Each keeper is a follower of 1 uA with thick-oxide inputs.
 XKPP   BUSP  QONB  KP    KP   sg13_hv_pmos w=4u  l=0.4u       ; as XPKP
 XKPN   BUSN  QONB  KN    KN   sg13_hv_pmos w=4u  l=0.4u
 XKTP   KTP   NB    VSS   VSS sg13_lv_nmos w=2u l=1u          ; NB unit, 1 uA

@@ -95,7 +95,8 @@ XMK    G     KK    VDD   VDD   sg13_lv_pmos w=2u l=0.5u          ; keeper, about
 * 35 mV, which threw the coarse phase off, so the clamp stays off while BLANK
 * is high.
 *
-* The comparator's offset, about 3.4 mV sigma at tt, sets where YS-YR sits
+* The comparator's offset, 3.44 mV sigma at tt before its loads were doubled
+* and 2.29 mV after (sd_comparator), sets where YS-YR sits
 * at the trip, so a part can idle with YS 3 to 5 mV below YR, inside the
 * detector's hysteresis. A sample whose window started 14 mV below YR ended
 * it with the detector still engaged, and the keeper's release at the end of

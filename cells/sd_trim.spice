@@ -30,8 +30,10 @@ XSBP   STDB  STD   VDD   VDD sg13_lv_pmos w=0.6u l=0.13u
 * length pairs leave YS-YR from -54 to +41 mV at idle in the mismatch
 * samples at tt, a sigma of about 2.4 uA into RL, and a 3 uA tail left
 * every sample beyond about 1.3 sigma stuck high or deaf. 8 uA reaches
-* +-7 uA, about 2.9 sigma, within 0.13 V of hold difference, which ss_cold's
-* hold range still takes.
+* +-7 uA, about 2.9 sigma, within 0.13 V of hold difference at tt. At
+* ss_cold the hold range ends nearer 0.1 V, where the integrator's upper
+* output nears the supply: one sample of 20 there, 73 mV off at idle, was
+* left stuck high with the hold difference at -106 mV (make mismatch).
 XTAP   DAP   HAP   SAP   VSS sg13_hv_nmos w=104u l=0.5u ng=4 ; thick oxide on the hold node, 4 uA at the VGS of the REF leg
 XRAP1  SAP   TA    VSS rhigh w=2u l=6u                      ; RD, 4 kOhm, 16 mV at 4 uA as one RL at 1.5 uA
 XTAN   DAN   HAN   SAN   VSS sg13_hv_nmos w=104u l=0.5u ng=4
