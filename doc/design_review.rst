@@ -329,3 +329,25 @@ the figures.
        detector's hysteresis cut during a window. A clamp set against the
        trip point is open.
      - assert_mc (stuck-high count); signoff/pending names the open part
+
+5. Findings on the conditions of use
+====================================
+
+Runs outside the project showed the condition below, for which the plan
+sets no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - sd_por has no supply detector, so a ramp slower than 1 us can leave
+       the part uncalibrated, and held trims leak.
+     - serious
+     - The README requires CAL after such a ramp and every 10 ms.
+     - power_up, hold (10 ms)

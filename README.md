@@ -23,6 +23,16 @@ gain stage and CMOS drivers give SD.
 The offset of the two paths is of the order of the threshold signal itself, so
 an auto-zero window nulls it at the threshold. The window runs after the
 power-on reset and on every rising edge of CAL, and SD is held low throughout.
+The power-on reset is a delay timed by IREF with no supply detector, so the
+power-on window leaves the part calibrated only when the supply rises into its
+range within 1 us, as in the power_up bench. After a slower ramp the window can
+run below the supply range, or not at all, and SD can then toggle with no
+input, so the host must raise CAL once the supply is within 1.08 to 1.32 V. The
+trims are held as charge and leak fastest when hot, so the host must also raise
+CAL at least every 10 ms, the hold bench's interval. Held much longer at
+ff_hot, a part under mismatch loses its threshold and SD toggles with almost no
+input.
+
 The signal squarer's bias resistors are fed from THP and THN in one
 orientation and then the other, each half is nulled on a hold pair by a coarse
 integrating phase and a fine charge-pump phase steered by the decision at the
@@ -73,11 +83,11 @@ The IP has the following pins.
 
 | Pin | Type | Description |
 |---|---|---|
-| VDD | supply | 1.08 to 1.32 V |
+| VDD | supply | 1.08 to 1.32 V, rising within 1 us (otherwise see CAL) |
 | VSS | ground | ground and substrate |
 | INP, INN | analog input | 1 GHz data tap, AC coupled inside |
 | IREF | bias input | 10 uA drawn out of the pin by the host |
-| CAL | digital input | a rising edge starts an auto-zero window |
+| CAL | digital input | a rising edge starts an auto-zero window. It is required once the supply is in range after a ramp slower than 1 us, and at least every 10 ms, between bursts. |
 | SD | digital output | high while a burst is present, drives 50 fF |
 
 ## 2. Results
